@@ -1,0 +1,148 @@
+bias: vc_bias loaded by vc_timing and vc_comp, loop gain and start-up
+
+* SUPPLY
+vsup vsup 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rfeed vsup vdd 10
+cdecap vdd 0 100p
+vib vdd vddb 0
+
+* INPUTS
+* EN steps at 100 ns, then drops for 10 ns, 100 ns and 1 us.
+ven ens 0 dc {vdd} pwl(0 0 100n 0 101n {vdd} 2u {vdd} 2.001u 0 2.011u 0 2.012u {vdd} 3.6u {vdd} 3.601u 0 3.701u 0 3.702u {vdd} 5.2u {vdd} 5.201u 0 6.201u 0 6.202u {vdd})
+vmode modes 0 dc {vdd}
+xbufen eni ens vdd 0 sg13g2_buf_1
+xbufm modei modes vdd 0 sg13g2_buf_1
+xinvm modeib modei vdd 0 sg13g2_inv_1
+xbufr rst vdd vdd 0 sg13g2_buf_1
+xbufh hold vdd vdd 0 sg13g2_buf_1
+xbufs sel 0 vdd 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST AND ITS LOADS
+* Both ramps are held in reset, so the mirror outputs run into their switches.
+x1 vddb 0 eni vref vrefc vbp vbpc vbt biasok vc_bias
+xtim vdd 0 vbp vbpc modei modeib rst rst rampa rampb vc_timing
+xcmp vdd 0 hold vbt modei modeib vrefc rampa rampb sel sel out vc_comp
+xok okb biasok vdd 0 sg13g2_inv_1
+
+.save v(vsup) v(vbp) v(vref) v(x1.vrg) i(v.x1.vloop) i(v.x1.vsense) i(vib)
+
+.control
+set noaskquit
+
+* OPERATING POINT
+op
+let vfin = v(vsup)
+set vfin = "$&vfin"
+let iref_ua = i(v.x1.vsense)*1e6
+let vref_v = v(vref)
+let offset_mv = (v(x1.vrg)-v(vref))*1e3
+echo "iref_ua = $&iref_ua"
+echo "vref_v = $&vref_v"
+echo "ota_offset_mv = $&offset_mv"
+
+* LOOP GAIN, BOTH MODES
+* Tian's method: one run injects a voltage at VLOOP, the other a current at ILOOP.
+set mode = lo
+foreach level 0 $vfin
+  alter vmode dc = $level
+  alter @v.x1.vloop[acmag] = 1
+  alter @i.x1.iloop[acmag] = 0
+  ac dec 40 1k 1g
+  set p1 = "$curplot"
+  let vv = v(x1.vrg)
+  let iv = i(v.x1.vloop)
+  alter @v.x1.vloop[acmag] = 0
+  alter @i.x1.iloop[acmag] = 1
+  ac dec 40 1k 1g
+  let lg = -1/(1-1/(2*({$p1}.iv*v(x1.vrg)-{$p1}.vv*i(v.x1.vloop))+{$p1}.vv+i(v.x1.vloop)))
+  let lgmag = abs(lg)
+  let lgph = 180+180*cph(lg)/pi
+  meas ac ugf when lgmag=1
+  meas ac pm find lgph when lgmag=1
+  let lg_db = db(lgmag[0])
+  let ugf_mhz = ugf/1e6
+  echo "pm_{$mode}_deg = $&pm"
+  echo "ugf_{$mode}_mhz = $&ugf_mhz"
+  echo "loopgain_{$mode}_db = $&lg_db"
+  set pm_$mode = "$&pm"
+  set mode = hi
+end
+let pm_deg = $pm_lo
+if $pm_hi lt $pm_lo
+  let pm_deg = $pm_hi
+end
+echo "pm_deg = $&pm_deg"
+alter @v.x1.vloop[acmag] = 0
+alter @i.x1.iloop[acmag] = 0
+alter @ven[dc] = 0
+
+* EN STEP AND EN DROPS, PERFORMANCE MODE
+alter vmode dc = $vfin
+tran 2n 7.6u
+meas tran ifin avg i(v.x1.vsense) from=1.7u to=1.95u
+meas tran vbpf avg v(vbp) from=1.7u to=1.95u
+meas tran idd avg i(vib) from=1.7u to=1.95u
+let i90 = 0.9*ifin
+meas tran t90 when i(v.x1.vsense)=i90 rise=1
+let far = (abs(v(vbp)-vbpf) gt 0.02)*(time lt 1.95u)*time
+let start_en = (t90-100n)*1e6
+let vbp_settle_us = (vecmax(far)-100n)*1e6
+let idd_bias_ua = idd*1e6
+meas tran i1 find i(v.x1.vsense) at=3.55u
+meas tran i2 find i(v.x1.vsense) at=5.15u
+meas tran i3 find i(v.x1.vsense) at=7.55u
+let rearm_ok = (i1 ge i90)*(i2 ge i90)*(i3 ge i90)
+echo "start_en_hi_us = $&start_en"
+echo "vbp_settle_us = $&vbp_settle_us"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "rearm_ok = $&rearm_ok"
+set start_worst = "$&start_en"
+
+* EN STEP, VOICE-DETECT MODE
+alter vmode dc = 0
+tran 2n 1.95u
+meas tran ifin avg i(v.x1.vsense) from=1.7u to=1.95u
+let i90 = 0.9*ifin
+meas tran t90 when i(v.x1.vsense)=i90 rise=1
+let start_en = (t90-100n)*1e6
+echo "start_en_lo_us = $&start_en"
+if start_en gt $start_worst
+  set start_worst = "$&start_en"
+end
+alter vmode dc = $vfin
+
+* SUPPLY RAMPS WITH EN HIGH
+* Start counts from VDD at 99 % of its final value, and an Iref that is already there counts 0.
+* The 1 ms ramp is left out: ngspice stops with a timestep too small near VDD = 0.37 V.
+foreach ramp 1 100
+  let tr = $ramp*1e-6
+  let tend = tr + 3e-6
+  let tstep = tr/2000
+  if tstep lt 4e-9
+    let tstep = 4e-9
+  end
+  set tend = "$&tend"
+  set tstep = "$&tstep"
+  set tr = "$&tr"
+  alter @vsup[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
+  alter @ven[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
+  tran $tstep $tend 0 $tstep
+  let tavg = $tr + 1.5e-6
+  meas tran ifin avg i(v.x1.vsense) from=$&tavg to=$tend
+  let i90 = 0.9*ifin
+  let v99 = 0.99*$vfin
+  meas tran t99 when v(vsup)=v99 rise=1
+  meas tran t90 when i(v.x1.vsense)=i90 rise=last
+  let st = (t90-t99)*1e6
+  if st lt 0
+    let st = 0
+  end
+  echo "start_ramp_{$ramp}us_us = $&st"
+    if st gt $start_worst
+    set start_worst = "$&st"
+  end
+end
+echo "start_us = $start_worst"
+rusage time
+.endc
+.end

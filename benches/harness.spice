@@ -1,0 +1,15 @@
+.subckt vc_harness VSUP VDDX ENS MODES CLK
+
+* SUPPLY FEED
+Rfeed VSUP VDD 10
+Cdecap VDD 0 100p
+
+* INPUTS AND CLK LOAD
+* These run from VDDX, so the current drawn from VSUP is the IP's alone.
+XbufEN EN ENS VDDX 0 sg13g2_buf_1
+XbufMODE MODE MODES VDDX 0 sg13g2_buf_1
+XclkLoad CLKL CLK VDDX 0 sg13g2_buf_2
+Cclk CLK 0 50f
+
+Xdut VDD 0 EN MODE CLK vc_top
+.ends vc_harness

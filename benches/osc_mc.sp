@@ -1,0 +1,20 @@
+vitalclock osc_mc: performance-mode frequency of one mismatch sample
+.include cells/vc_top.spice
+.include benches/harness.spice
+
+VSUP VSUP 0 {vdd}
+VDDX VDDX 0 {vdd}
+VEN ENS 0 pwl(0 0 0.2u 0 0.201u {vdd})
+VMODE MODES 0 {vdd}
+Xh VSUP VDDX ENS MODES CLK vc_harness
+
+.save v(CLK) v(xh.en) v(xh.mode)
+.tran 1n 8.5u 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata osc_mc.dat v(CLK) v(xh.en) v(xh.mode)
+.endc
+.end

@@ -1,0 +1,40 @@
+vitalclock startup: EN steps in both modes, and a supply ramp with EN high and an EN-low pulse
+.include cells/vc_top.spice
+.include benches/harness.spice
+
+* One PWL each for supply and EN, shaped per run by the parameters below.
+.param tramp=1n supply0=1 en0=0 ten=0.5u tlow=100u twidth=100n mode=1
+VSUP VSUP 0 pwl(0 {supply0*vdd} {tramp} {vdd})
+VEN ENS 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+1n} {vdd} {tlow} {vdd} {tlow+1n} 0 {tlow+twidth} 0 {tlow+twidth+1n} {vdd})
+VMODE MODES 0 {mode*vdd}
+Xh VSUP VSUP ENS MODES CLK vc_harness
+
+.save v(CLK) v(xh.en) v(xh.mode) v(VSUP)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* EN STEP, PERFORMANCE MODE
+tran 1n 23.5u 0 1n
+wrdata startup_hi.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
+destroy all
+
+* EN STEP, VOICE-DETECT MODE
+alterparam mode = 0
+reset
+tran 1n 26.8u 0 1n
+wrdata startup_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
+destroy all
+
+* SUPPLY RAMP OF 10 US WITH EN HIGH, EN LOW FOR 100 NS AT 5 US
+alterparam mode = 1
+alterparam tramp = 10u
+alterparam supply0 = 0
+alterparam en0 = 1
+alterparam tlow = 5u
+reset
+tran 1n 22u 0 1n
+wrdata startup_ramp.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
+.endc
+.end

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the
+plan and the locked limits. They worked concrete cases by hand and by reading, with no
+simulation, and reported only faults that they could show. A second reading of the plan and the
+specification later added case S1. The table keeps each finding, the fix taken into the plan, and
+the bench or run that covers it. Where the part that covers a finding is not built yet, the row
+names the stage that brings it, and the part stands in ``signoff/pending``.
+
+Severity is *serious* where the case breaks a limit or leaves the IP stuck, and *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - tt, performance mode. The active pair's reference device draws charge from the tap just
+       before each crossing, so VREF sits high at the crossing and f moves 0.5 to 2.5 %.
+     - serious
+     - The comparator has its own reference VREFC behind a series rhigh and a MIM decap, bypassed
+       in hold, and its block bench takes VREFC from vc_bias.
+     - ``osc`` prints the VREFC ripple (``vrefc_pp_mv``). The model's agreement comes with the
+       model stage.
+   * - R2
+     - Any corner. The ramp node carries 20 to 40 fF besides the MIM and starts below ground, so a
+       model built on the MIM value runs fast.
+     - serious
+     - The model takes C_eff, the start voltage and the charging current from a loaded ramp
+       bench, and R is centred on C_eff.
+     - ``comp`` prints ``ichg_hi_ua``, ``ichg_lo_ua`` and ``v0_mv``. The model stage brings
+       ``model_hi`` and ``model_lo``.
+   * - R3
+     - ss, 1.1 V, 85 C. Every current is a copy of 0.35·VDD/R, so the comparator delay grows with
+       T/VDD while R·C/m does not, and drift reaches 3 %.
+     - serious
+     - Delay budgets of 5 ns and 20 ns with a small change over V and T, weak-inversion stages,
+       clamped first-stage swing.
+     - ``comp`` (``td_hi_ns``, ``td_lo_ns``) and ``drift`` at every corner.
+   * - R4
+     - Voice-detect mode. Switching mirror units at their VBP gates halves the dominant-pole
+       capacitance and the margin falls to about 38°.
+     - serious
+     - MODE switches units at the cascode gates only, never on VBP.
+     - ``bias`` prints the worse margin of both modes at every corner.
+   * - R5
+     - EN step or slow supply ramp. A ramp passes VREF before the comparator is biased, or OUT
+       leaves standby high, and no rising edge ever comes.
+     - serious
+     - BIASOK from vc_bias. Hold (ENI = 0 or BIASOK = 0) resets the flip-flop, holds both caps,
+       clamps OUT low.
+     - ``startup`` (supply ramp with EN high and an EN-low pulse), ``stall`` (forced bad state).
+   * - R6
+     - A slow supply ramp, and a short EN-low pulse that leaves the start-up disarmed.
+     - serious
+     - bias_start counts from VDD at 99 %. The start-up senses the level and re-arms below about
+       30 % of Iref.
+     - ``bias`` (EN step, supply ramps of 1 us, 100 us and 1 ms, EN-low pulses).
+   * - R7
+     - MODE rises within the comparator's trip in voice-detect mode and the flip-flop toggles
+       twice, giving a CLK pulse of a few ns.
+     - serious
+     - MODE is re-timed in vc_tff on OUT's fall, so every half period runs in one mode.
+     - ``modechg`` with changes at several phases in both directions, every corner.
+   * - R8
+     - READY is wrong at power-up with EN high, after a short MODE pulse, and at the fastest
+       crossing.
+     - serious
+     - vc_ctrl is reset by hold, fed the re-timed MODEI, and counts 80 and 20 cycles.
+     - vc_ctrl and ``ctrl_tb`` come with the logic stage.
+   * - R9
+     - ff, 1.3 V, 85 C with wcs passives, and ss with bcs passives, narrow the OTA's range and
+       the mirror's headroom beyond the locked corners.
+     - serious
+     - Size for those crossings, and run each block's shortest bench there outside CI.
+     - The crossings run comes with the corners stage.
+   * - R10
+     - osc_mc with 30 seeds. With the pair coefficients and the shared load the computed sigma is
+       about 0.9 %, and a 30-sample sigma reads above 1 % one time in five.
+     - serious
+     - Mirror units at least 2 um wide, separate instances for matched units, sigma aimed at
+       0.75 %.
+     - ``osc_mc`` in CI. The 300-sample run comes with the corners stage.
+   * - R11
+     - slow_cold. The OTA's tail alone slews 1 to 1.4 pF of mirror gates in 1.7 to 2.7 us.
+     - serious
+     - The start-up pulls VBP down until Iref passes half its value.
+     - ``bias`` at slow_cold (``start_us``, ``vbp_settle_us``).
+   * - R12
+     - About 120 whole-circuit transients a CI run.
+     - serious
+     - One drift deck a corner, modechg as short runs, maximum step near 1 ns, only measured
+       nodes saved.
+     - CI wall time, and the per-bench table in ``doc/bench_times.rst``.
+   * - R13
+     - The switch's Ron·Ichg and charge-injection budgets cannot both hold.
+     - serious
+     - One budget on the net start voltage, within 2 mV, given to the model.
+     - ``comp`` prints ``v0_mv``.
+   * - R14
+     - The idle pair leaks between the load nodes through its floating source.
+     - minor
+     - Budget of 0.1 % of the stage current at fast_hot.
+     - The operating-point table in ``doc/operating_points.rst``.
+   * - R15
+     - The comparator's return slews near 0.1 V/ns, and a flip-flop on one local inverter can
+       toggle twice at ff, 85 C.
+     - minor
+     - A buffered, non-overlapping local clock.
+     - ``tff`` with a slow falling OUT at fast_hot.
+   * - R16
+     - Resetting the flip-flop on EN's fall leaves a sub-ns CLK high time.
+     - minor
+     - The bias runs on ENI = EN or Q, so the oscillator stops at Q's next fall.
+     - ``modechg`` disables count in ``min_pulse_pct``.
+   * - R17
+     - Flip-flops of vc_ctrl leak a few nA in standby.
+     - minor
+     - A standby budget of 50 nA at typical.
+     - ``osc`` prints ``idd_off_na``.
+   * - R18
+     - Removing one of eight units from one output moves f_hi by only 6.4 % and fails no row.
+     - minor
+     - The fault removes a unit from both outputs.
+     - The faults come with the faults stage.
+   * - R19
+     - "1 unit plus 3" against "2 and 8 units" would halve m.
+     - minor
+     - Each output has 2 reference-sized units plus 6 switched.
+     - ``cells/vc_timing.spice`` and ``comp`` (``ichg_hi_ua`` against ``ichg_lo_ua``).
+   * - R20
+     - slow_cold, EN step. About 2 pF of mirror gates slewed by a 0.42 uA tail takes 3.3 us.
+     - serious
+     - The start-up presets VBP until Iref passes half its value, VBP within 20 mV 1 us after ENI.
+     - ``bias`` at slow_cold and fast_hot in both modes (``vbp_settle_us``).
+   * - R21
+     - Kind models runs no DRC or LVS on the drawn blocks.
+     - minor
+     - Each drawn block gets its own configuration of kind analog.
+     - Comes with the layout stage.
+   * - S1
+     - slow_cold, EN high, VDD ramps over 1 ms. BIASOK ends hold near 0.55 V while the comparator
+       is starved. OUT rises, Q goes to 1, the new ramp passes VREFC before OUT has returned, and
+       OUT stays high. Q = 1 keeps ENI high, so EN low cannot clear it.
+     - serious
+     - A watchdog in vc_tff asserts hold, whatever EN and Q are, when OUT stays high for about
+       1 us, then releases once the ramps are reset.
+     - ``stall`` (forced stuck state, then EN low) at every corner, and the 1 ms ramp at
+       slow_cold in ``make longruns``.

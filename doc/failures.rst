@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met during design is kept here with its cause and its fix. Figures are from the
+schematic at the corner named, from the block benches or from the whole-circuit runs made while
+the blocks were designed.
+
+Current generator (vc_bias)
+---------------------------
+
+- **A PMOS-input OTA could not reach VBP at fast_hot.** VBP sits at 0.91 V at fast_hot, while a
+  PMOS pair with its gates at VREF (0.455 V) keeps saturated only up to about VREF + VT. Raising
+  the common mode or moving the pair into strong inversion either failed the headroom at
+  slow_cold or gave 8 mV of systematic offset (2 % of Iref). Fix: an NMOS-input OTA whose PMOS
+  loads run at the current density of a mirror unit, so the pair sees equal drain voltages (0.3 mV
+  offset at tt). This departs from the PMOS-input OTA that the specification names, and stays
+  open in ``signoff/pending``.
+- **VBT carried 2.5 times Iref.** The NMOS mirror input was 1 um wide against a 12 um output, and
+  the narrow device has a higher VT. Fix: the same finger width on both sides.
+- **BIASOK stayed high after a 10 ns EN drop with no current flowing.** Charge left on the sense
+  tail lifted SEN after the reset. Fix: the tail node is reset in hold as well.
+- **The sense tripped before Iref was real, then Iref overshot.** VBPC was still at VDD, so the
+  cascodes pinched Iref while VBP was pulled far down. Fix: VBPC is clamped one NMOS VGS above VSS
+  during the preset, and a 0.6 pF MIM lets it recover from below.
+- **VREFC dragged VREF down for about 5 us after BIASOK rose.** The half-charged 2 pF decap pulled
+  the tap through the series resistor. Fix: a second 13 to 7 divider of low resistance drives VREF
+  and VREFC while the start-up is active.
+- **Off-state leakage moved VREFC at fast_hot** by 3 to 27 mV. Long lv NMOS leak more than short
+  ones when hot (about 7.7 nA against 0.9 nA a micron). Fix: short stacked NMOS and stacked
+  0.5 um PMOS switches.
+- **The preset pull-down leaked into VBP when hot.** Fix: a short series switch.
+
+Timing and comparator (vc_timing, vc_comp)
+------------------------------------------
+
+- **Comparator delay of 36 ns and 84 ns without a first-stage clamp,** because X had to slew 0.2
+  to 0.3 V after the crossing. Fix: a replica-biased NMOS follower holds X just below the second
+  stage's trip until the crossing.
+- **Clamp bias.** Too strong, it stuck tripped or gave an early trip of 17 mV that moved 11 mV
+  over temperature. Too weak, the delay was 10 ns and 29 ns. Fix: the replica stack at twice the
+  second stage's size, fed 0.3 Iref in voice-detect and 1.6 Iref in performance mode.
+- **A ramp kick of 3.5 to 5 mV at each hand-over.** With the steering switches at the tail drains,
+  the off drains charged to VDD and dumped into the new pair. Fix: switches at the tail sources,
+  and the pair length cut from 1 um to 0.35 um.
+- **A false OUT pulse 10 ns after hold, and a 5 to 9 mV ramp kick.** The clamp lifted X while the
+  load mirror carried no current. Fix: pair B's tail stays on during hold.
+- **Idle-pair leakage of 17 nA at fast_hot (1.2 % of the stage current).** Off-switch leakage ran
+  through the idle pair into the shared load. Fix: small NMOS shunts on the off tail sources
+  (0.17 nA after).
+- **Reset switch start voltage against leakage.** A 2 um switch gave -2.2 mV at fast_hot and 2.1 nA
+  of leakage, a 1 um switch +3.1 mV. Longer or stacked switches leaked or injected more. The
+  1.4 um switch is kept, and its 1.36 nA at fast_hot misses the 0.7 nA budget.
+- **Voice-detect charging current read 14 % low in the first comparator bench.** A mode change
+  kicks VBP and VBPC for about 2 us. Fix: one transient per mode in the bench.
+
+Flip-flop (vc_tff)
+------------------
+
+- **The flip-flop never toggled.** An internal node named ``clk`` was the CLK port, because ngspice
+  ignores case. Fix: internal clock nodes renamed.
+- **Schmitt triggers on OUT and on the watchdog ramp stopped ngspice** with a too small timestep
+  when they snapped. Fix: plain long-channel inverters, and a second RC timer in place of the
+  watchdog's hysteresis.
+
+Whole circuit
+-------------
+
+- **"Timestep too small" at node VDD.** The whole circuit stopped 0.15 to 1.5 us after EN, at the
+  bias sense's hysteretic snap, at the hold release and at the comparator's first trip. Tightening
+  the timestep control (``chgtol``) or an ideal supply made it run. The sense's regenerative nodes
+  now carry 20 fF MIMs so that their snap takes several steps.

@@ -1,0 +1,233 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, frequency,
+                       mean_current, min_pulse, periods, read_wrdata, settling)
+
+# WINDOWS AFTER EACH EVENT
+SETTLE_AFTER_EN = 6e-6          # osc: performance mode measured from here to the mode change
+SETTLE_AFTER_MODE = 5e-6        # osc: voice-detect mode measured from here to the end
+DRIFT_SETTLE_AFTER_EN = 5e-6    # drift, osc_mc
+DRIFT_SETTLE_AFTER_MODE = 4e-6
+STANDBY_FROM = 0.5e-6
+SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
+RAMP_SETTLE_FROM = 10e-6        # startup ramp: periods counted from 10 us after VDD reaches 99 %
+FINAL_PERIODS = 3               # mean of the last periods stands for the final frequency
+PULSE_WINDOW_BEFORE = 1e-6      # modechg: pulses counted from 1 us before the change or disable
+HI_REFERENCE_SPAN = 2e-6        # modechg: performance-mode period taken over 2 us before the changes
+
+DRIFT_POINTS = ["1v10_-20c", "1v10_85c", "1v30_-20c", "1v30_85c"]
+
+
+def load(folder, name):
+    t, columns = read_wrdata(folder / name)
+    columns = {key.lower(): value for key, value in columns.items()}
+    for needed in ("v(clk)", "v(xh.en)"):
+        if needed not in columns:
+            raise MeasurementError(f"{name}: no column {needed}")
+    clk = columns["v(clk)"]
+    en = columns["v(xh.en)"]
+    vdd = float(np.max(en))
+    if vdd < 0.5:
+        raise MeasurementError(f"{name}: EN never rises")
+    return t, columns, clk, vdd
+
+
+def event(t, signal, vdd, direction, name):
+    found = crossings(t, signal, vdd / 2, direction)
+    if len(found) == 0:
+        raise MeasurementError(f"{name}: no {direction} of the stimulus")
+    return float(found[0])
+
+
+def hi_lo_frequencies(t, columns, clk, vdd, settle_after_en, name,
+                      settle_after_mode=SETTLE_AFTER_MODE):
+    en_rise = event(t, columns["v(xh.en)"], vdd, "rise", name)
+    mode_fall = event(t, columns["v(xh.mode)"], vdd, "fall", name)
+    f_hi = frequency(t, clk, vdd / 2, en_rise + settle_after_en, mode_fall)
+    f_lo = frequency(t, clk, vdd / 2, mode_fall + settle_after_mode, t[-1])
+    return f_hi, f_lo, en_rise, mode_fall
+
+
+def window_mean(t, value, inside):
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("no samples in the averaging window")
+    return float(np.trapezoid(value[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def osc(folder):
+    t, columns, clk, vdd = load(folder, "osc.dat")
+    f_hi, f_lo, en_rise, mode_fall = hi_lo_frequencies(t, columns, clk, vdd, SETTLE_AFTER_EN,
+                                                       "osc.dat")
+    supply = -columns["i(vsup)"]
+    hi_edges = crossings(t, clk, vdd / 2, "rise")
+    hi_edges = hi_edges[(hi_edges >= en_rise + SETTLE_AFTER_EN) & (hi_edges <= mode_fall)]
+    lo_edges = crossings(t, clk, vdd / 2, "rise")
+    lo_edges = lo_edges[lo_edges >= mode_fall + SETTLE_AFTER_MODE]
+    standby = (t >= STANDBY_FROM) & (t <= en_rise - 0.1e-6)
+    vrefc = columns["v(xh.xdut.vrefc)"]
+    hi_span = (t >= hi_edges[0]) & (t <= hi_edges[-1])
+    report({
+        "f_hi_mhz": f_hi / 1e6,
+        "f_lo_mhz": f_lo / 1e6,
+        "duty_hi_pct": duty_cycle(t, clk, vdd / 2, en_rise + SETTLE_AFTER_EN, mode_fall),
+        "duty_lo_pct": duty_cycle(t, clk, vdd / 2, mode_fall + SETTLE_AFTER_MODE, t[-1]),
+        "idd_hi_ua": mean_current(t, supply, hi_edges) * 1e6,
+        "idd_lo_ua": mean_current(t, supply, lo_edges) * 1e6,
+        "idd_off_na": window_mean(t, supply, standby) * 1e9,
+        "vrefc_pp_mv": float(np.ptp(vrefc[hi_span])) * 1e3,
+        "vrefc_offset_mv": window_mean(t, vrefc - columns["v(xh.xdut.vref)"], hi_span) * 1e3,
+        "ratio_hi_lo": f_hi / f_lo,
+    })
+
+
+def drift(folder):
+    reference = read_drift_point(folder, "1v20_27c")
+    figures = {"f_hi_ref_mhz": reference[0] / 1e6, "f_lo_ref_mhz": reference[1] / 1e6}
+    worst = [0.0, 0.0]
+    for point in DRIFT_POINTS:
+        f_hi, f_lo = read_drift_point(folder, point)
+        for k, (value, ref) in enumerate(zip((f_hi, f_lo), reference)):
+            deviation = 100 * (value / ref - 1)
+            worst[k] = max(worst[k], abs(deviation))
+            label = point.replace("-", "m")
+            figures[f"dev_{('hi', 'lo')[k]}_{label}_pct"] = deviation
+    figures["hi_pct"] = worst[0]
+    figures["lo_pct"] = worst[1]
+    report(figures)
+
+
+def read_drift_point(folder, point):
+    name = f"drift_{point}.dat"
+    t, columns, clk, vdd = load(folder, name)
+    f_hi, f_lo, _, _ = hi_lo_frequencies(t, columns, clk, vdd, DRIFT_SETTLE_AFTER_EN, name,
+                                         DRIFT_SETTLE_AFTER_MODE)
+    return f_hi, f_lo
+
+
+def osc_mc(folder):
+    t, columns, clk, vdd = load(folder, "osc_mc.dat")
+    en_rise = event(t, columns["v(xh.en)"], vdd, "rise", "osc_mc.dat")
+    report({"f_mhz": frequency(t, clk, vdd / 2, en_rise + DRIFT_SETTLE_AFTER_EN, t[-1]) / 1e6})
+
+
+def startup(folder):
+    figures = {}
+    finals = {}
+    for mode in ("hi", "lo"):
+        name = f"startup_{mode}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        en_rise = event(t, columns["v(xh.en)"], vdd, "rise", name)
+        figures[f"first_edge_{mode}_us"] = first_edge(
+            t, clk, vdd / 2, en_rise, (0.1 * vdd, 0.9 * vdd)) * 1e6
+        spans = periods(t, clk, vdd / 2, en_rise + SETTLE_CHECK_FROM, t[-1])
+        finals[mode] = float(np.mean(spans[-FINAL_PERIODS:]))
+        figures[f"settle_{mode}_pct"] = settling(
+            t, clk, vdd / 2, en_rise + SETTLE_CHECK_FROM, final=finals[mode])[0]
+
+    t, columns, clk, vdd = load(folder, "startup_ramp.dat")
+    supply = columns["v(vsup)"]
+    supply_up = crossings(t, supply, 0.99 * vdd, "rise")
+    if len(supply_up) == 0:
+        raise MeasurementError("startup_ramp.dat: the supply never reaches 99 %")
+    supply_up = float(supply_up[0])
+    figures["ramp_first_edge_us"] = first_edge(
+        t, clk, vdd / 2, supply_up, (0.1 * vdd, 0.9 * vdd)) * 1e6
+    figures["ramp_settle_pct"] = settling(
+        t, clk, vdd / 2, supply_up + RAMP_SETTLE_FROM, final=finals["hi"])[0]
+    report(figures)
+
+
+def modechg(folder):
+    shortest = np.inf
+    worst_settle = 0.0
+    hi_period = None
+    for run, final_direction in (("down", "fall"), ("up", "rise")):
+        name = f"modechg_{run}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        changes = crossings(t, columns["v(xh.mode)"], vdd / 2, "both")
+        if len(changes) != 5:
+            raise MeasurementError(f"{name}: {len(changes)} mode changes, expected 5")
+        if run == "down":
+            hi_period = 1 / frequency(t, clk, vdd / 2, changes[0] - HI_REFERENCE_SPAN, changes[0])
+        shortest = min(shortest, min_pulse(t, clk, vdd / 2, changes[0] - PULSE_WINDOW_BEFORE,
+                                           t[-1]))
+        spans = periods(t, clk, vdd / 2, changes[-1] + SETTLE_CHECK_FROM, t[-1])
+        final = float(np.mean(spans[-FINAL_PERIODS:]))
+        worst_settle = max(worst_settle, settling(
+            t, clk, vdd / 2, changes[-1] + SETTLE_CHECK_FROM, final=final)[0])
+
+    for mode in ("hi", "lo"):
+        name = f"modechg_off_{mode}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        disable = event(t, columns["v(xh.en)"], vdd, "fall", name)
+        if clk[-1] > 0.1 * vdd:
+            raise MeasurementError(f"{name}: CLK does not stop low after the disable")
+        shortest = min(shortest, min_pulse(t, clk, vdd / 2, disable - PULSE_WINDOW_BEFORE, t[-1]))
+
+    report({"min_pulse_pct": 100 * shortest / hi_period, "settle_pct": worst_settle})
+
+
+def stall(folder):
+    t, columns, clk, vdd = load(folder, "stall_on.dat")
+    if clk[0] < 0.9 * vdd:
+        raise MeasurementError("stall_on.dat: CLK does not start stuck high")
+    released = crossings(t, clk, vdd / 2, "fall")
+    if len(released) == 0:
+        raise MeasurementError("stall_on.dat: CLK never leaves the stuck state")
+    recover = first_edge(t, clk, vdd / 2, float(released[0]), (0.1 * vdd, 0.9 * vdd))
+    figures = {"stall_recover_us": (released[0] + recover) * 1e6}
+
+    t, columns, clk, vdd = load(folder, "stall_off.dat")
+    disable = float(crossings(t, columns["v(xh.en)"], vdd / 2, "fall")[0])
+    falls = crossings(t, clk, vdd / 2, "fall")
+    if len(falls) == 0 or clk[-1] > 0.1 * vdd or len(crossings(t, clk, vdd / 2, "rise")) > 0:
+        raise MeasurementError("stall_off.dat: CLK does not stop low after EN falls")
+    standby = t >= t[-1] - 1e-6
+    supply = -columns["i(vsup)"]
+    figures["stall_off_us"] = (falls[-1] - disable) * 1e6
+    figures["stall_off_idd_na"] = window_mean(t, supply, standby) * 1e9
+    report(figures)
+
+
+def ramp_1ms(folder):
+    t, columns, clk, vdd = load(folder, "ramp_1ms.dat")
+    supply_up = crossings(t, columns["v(vsup)"], 0.99 * vdd, "rise")
+    if len(supply_up) == 0:
+        raise MeasurementError("ramp_1ms.dat: the supply never reaches 99 %")
+    spans = periods(t, clk, vdd / 2, float(supply_up[0]) + SETTLE_CHECK_FROM, t[-1])
+    final = float(np.mean(spans[-FINAL_PERIODS:]))
+    report({
+        "ramp_f_mhz": 1e-6 / final,
+        "ramp_settle_pct": settling(t, clk, vdd / 2, float(supply_up[0]) + SETTLE_CHECK_FROM,
+                                    final=final)[0],
+    })
+
+
+BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc, "startup": startup, "modechg": modechg}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m meas {{{','.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("meas: SIGNOFF_DIR is not set")
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except MeasurementError as error:
+        raise SystemExit(f"meas {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
