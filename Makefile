@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim plots test pytest signoff crossings clean
+.PHONY: all sim test pytest signoff longruns clean
 
 all: test
 
@@ -24,6 +24,10 @@ signoff:
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# OUTSIDE CI
+longruns:
+	signoff sim benches/long/long.toml ramp_1ms --corner slow_cold
 
 clean:
 	rm -rf build

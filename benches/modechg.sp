@@ -4,7 +4,7 @@ vitalclock modechg: mode changes both ways at several phases, then settling, and
 
 * Each run changes the mode five times at unrelated phases of the oscillation, and the last
 * change is followed long enough for the settling row. The change times are parameters.
-.param mode0=1 t1=5u t2=6.93u t3=8.71u t4=10.45u t5=12u toff=100u
+.param mode0=1 t1=4u t2=5.31u t3=6.73u t4=8.12u t5=9.5u toff=100u
 VSUP VSUP 0 {vdd}
 VDDX VDDX 0 {vdd}
 VEN ENS 0 pwl(0 0 0.2u 0 0.201u {vdd} {toff} {vdd} {toff+1n} 0)
@@ -20,19 +20,19 @@ set wr_singlescale
 set wr_vecnames
 
 * ENDS IN VOICE-DETECT MODE
-tran 1n 38.5u 0 1n
+tran 1n 36u 0 1n
 wrdata modechg_down.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 
 * ENDS IN PERFORMANCE MODE
 alterparam mode0 = 0
-alterparam t1 = 7u
-alterparam t2 = 8.9u
-alterparam t3 = 10.62u
-alterparam t4 = 12.33u
-alterparam t5 = 14u
+alterparam t1 = 5u
+alterparam t2 = 6.37u
+alterparam t3 = 7.78u
+alterparam t4 = 9.21u
+alterparam t5 = 10.6u
 reset
-tran 1n 36u 0 1n
+tran 1n 32.6u 0 1n
 wrdata modechg_up.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 

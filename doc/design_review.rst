@@ -152,3 +152,31 @@ Severity is *serious* where the case breaks a limit or leaves the IP stuck, and 
        1 us, then releases once the ramps are reset.
      - ``stall`` (forced stuck state, then EN low) at every corner, and the 1 ms ramp at
        slow_cold in ``make longruns``.
+
+Changes after the review
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A1
+     - fast_hot. VBP sits at 0.91 V, and a PMOS-input OTA with its gates at VREF (0.455 V) keeps
+       its pair saturated only up to about VREF + VT, so it cannot drive VBP there.
+     - serious
+     - vc_bias uses an NMOS-input OTA with loads at a mirror unit's current density. This departs
+       from the specification's PMOS-input OTA, so it stays open in ``signoff/pending``. The change
+       has not had a review of its own yet.
+     - ``bias`` (``pm_deg``, ``start_us``, ``ota_offset_mv``) at every corner.
+   * - A2
+     - Whole-circuit transients stopped with "timestep too small" at fast edges, and the
+       operating point at slow_cold failed.
+     - serious
+     - Tighter timestep control and a 1 Tohm shunt on every node, in ``[spice]`` of the
+       configuration (``doc/bench_options.rst``).
+     - Every whole-circuit bench.

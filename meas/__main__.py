@@ -11,7 +11,8 @@ from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, freq
 SETTLE_AFTER_EN = 6e-6          # osc: performance mode measured from here to the mode change
 SETTLE_AFTER_MODE = 5e-6        # osc: voice-detect mode measured from here to the end
 DRIFT_SETTLE_AFTER_EN = 5e-6    # drift, osc_mc
-DRIFT_SETTLE_AFTER_MODE = 4e-6
+DRIFT_SETTLE_AFTER_MODE = 3e-6
+DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole periods
 STANDBY_FROM = 0.5e-6
 SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
 RAMP_SETTLE_FROM = 10e-6        # startup ramp: periods counted from 10 us after VDD reaches 99 %
@@ -44,11 +45,11 @@ def event(t, signal, vdd, direction, name):
 
 
 def hi_lo_frequencies(t, columns, clk, vdd, settle_after_en, name,
-                      settle_after_mode=SETTLE_AFTER_MODE):
+                      settle_after_mode=SETTLE_AFTER_MODE, lo_periods=3):
     en_rise = event(t, columns["v(xh.en)"], vdd, "rise", name)
     mode_fall = event(t, columns["v(xh.mode)"], vdd, "fall", name)
     f_hi = frequency(t, clk, vdd / 2, en_rise + settle_after_en, mode_fall)
-    f_lo = frequency(t, clk, vdd / 2, mode_fall + settle_after_mode, t[-1])
+    f_lo = frequency(t, clk, vdd / 2, mode_fall + settle_after_mode, t[-1], minimum=lo_periods)
     return f_hi, f_lo, en_rise, mode_fall
 
 
@@ -111,7 +112,7 @@ def read_drift_point(folder, point):
     name = f"drift_{point}.dat"
     t, columns, clk, vdd = load(folder, name)
     f_hi, f_lo, _, _ = hi_lo_frequencies(t, columns, clk, vdd, DRIFT_SETTLE_AFTER_EN, name,
-                                         DRIFT_SETTLE_AFTER_MODE)
+                                         DRIFT_SETTLE_AFTER_MODE, DRIFT_LO_PERIODS)
     return f_hi, f_lo
 
 
