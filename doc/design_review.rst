@@ -150,8 +150,9 @@ Severity is *serious* where the case breaks a limit or leaves the IP stuck, and 
      - serious
      - A watchdog in vc_tff asserts hold, whatever EN and Q are, when OUT stays high for about
        1 us, then releases once the ramps are reset.
-     - ``stall`` (forced stuck state, then EN low) at every corner, and the 1 ms ramp at
-       slow_cold in ``make longruns``.
+     - ``stall`` (forced stuck state with EN high, and with EN taken low) at every corner, with
+       the rows ``stall_recover`` and ``stall_disable``. The 1 ms ramp at slow_cold is the
+       ``make longruns`` target, which has not been run yet and stands in ``signoff/pending``.
 
 Changes after the review
 ------------------------

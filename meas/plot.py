@@ -27,7 +27,7 @@ def main(data, image):
     mode_fall = crossings(t, mode, vdd / 2, "fall")[0]
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
-    panels = [("performance mode", mode_fall - 1.2e-6), ("voice-detect mode", t[-1] - 4.5e-6)]
+    panels = [("performance mode", mode_fall - 1.2e-6), ("voice-detect mode", t[-1] - 5.8e-6)]
     for axis, (title, t_from) in zip(axes, panels):
         start, stop = window(t, clk, vdd / 2, t_from)
         shown = (t >= start) & (t <= stop)
