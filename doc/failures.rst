@@ -69,3 +69,13 @@ Whole circuit
   bias sense's hysteretic snap, at the hold release and at the comparator's first trip. Tightening
   the timestep control (``chgtol``) or an ideal supply made it run. The sense's regenerative nodes
   now carry 20 fF MIMs so that their snap takes several steps.
+- **The oscillator stops for good after a slow start at slow_cold.** In ``startup``, with a 10 us
+  supply ramp, EN high and a 100 ns EN-low pulse at 5 us, CLK rises once at about 0.6 V of supply,
+  stays high while the supply climbs, falls near 0.99 V (the watchdog's hold) and never starts
+  again, with EN still high. The same case runs at tt and fast_hot. The cause is not found yet;
+  the deck saves only CLK, EN, MODE and the supply. The miss stays as the row ``startup_ramp``
+  in ``signoff/pending``.
+- **Start-up settles over about 10 us.** While the start-up runs, the precharge divider sets
+  VREF to about 0.331·VDD instead of 0.35·VDD, because its switches add a few kohm to its upper
+  leg. VREFC leaves start-up some 20 mV low and then recovers through its series rhigh, so the
+  frequency creeps by about 1 % over the first 10 us. The settling rows still hold at 20 us.

@@ -16,6 +16,7 @@ DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole p
 STANDBY_FROM = 0.5e-6
 SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
 RAMP_SETTLE_FROM = 10e-6        # startup ramp: periods counted from 10 us after VDD reaches 99 %
+RAMP_MIN_EDGES = 4              # rising edges after that which count as running
 FINAL_PERIODS = 3               # mean of the last periods stands for the final frequency
 PULSE_WINDOW_BEFORE = 1e-6      # modechg: pulses counted from 1 us before the change or disable
 HI_REFERENCE_SPAN = 2e-6        # modechg: performance-mode period taken over 2 us before the changes
@@ -142,10 +143,16 @@ def startup(folder):
     if len(supply_up) == 0:
         raise MeasurementError("startup_ramp.dat: the supply never reaches 99 %")
     supply_up = float(supply_up[0])
-    figures["ramp_first_edge_us"] = first_edge(
-        t, clk, vdd / 2, supply_up, (0.1 * vdd, 0.9 * vdd)) * 1e6
-    figures["ramp_settle_pct"] = settling(
-        t, clk, vdd / 2, supply_up + RAMP_SETTLE_FROM, final=finals["hi"])[0]
+
+    # A stopped oscillator is a result here, so it gives ramp_osc_ok = 0 rather than an error.
+    rises = crossings(t, clk, vdd / 2, "rise")
+    running = np.count_nonzero(rises > supply_up + RAMP_SETTLE_FROM) >= RAMP_MIN_EDGES
+    figures["ramp_osc_ok"] = float(running)
+    if running:
+        figures["ramp_first_edge_us"] = first_edge(
+            t, clk, vdd / 2, supply_up, (0.1 * vdd, 0.9 * vdd)) * 1e6
+        figures["ramp_settle_pct"] = settling(
+            t, clk, vdd / 2, supply_up + RAMP_SETTLE_FROM, final=finals["hi"])[0]
     report(figures)
 
 
