@@ -79,3 +79,9 @@ Whole circuit
   VREF to about 0.331·VDD instead of 0.35·VDD, because its switches add a few kohm to its upper
   leg. VREFC leaves start-up some 20 mV low and then recovers through its series rhigh, so the
   frequency creeps by about 1 % over the first 10 us. The settling rows still hold at 20 us.
+- **The sign-off takes 78 minutes on 8 cores,** against an aim of 30. A whole-circuit transient
+  runs at about 25 s a simulated microsecond, because the PSP model costs about 6 us for each
+  transistor at each Newton iteration and the step is held to 1 ns. Windows were shortened
+  (osc from 34 to 23 us, drift runs from 27 to 15 us, mode changes merged into two long runs),
+  which is as far as the 20 us settling rows allow. Fewer transistors in vc_tff and vc_comp,
+  and a start-up that settles in a few microseconds, are the next steps.
