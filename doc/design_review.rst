@@ -9,6 +9,8 @@ the bench or run that covers it. Where the part that covers a finding is not bui
 names the stage that brings it, and the part stands in ``signoff/pending``.
 
 Severity is *serious* where the case breaks a limit or leaves the IP stuck, and *minor* otherwise.
+The sign-off runs only the benches that a row uses. The ``comp`` block bench has no row yet and
+is run with ``signoff sim`` while designing.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,8 @@ Severity is *serious* where the case breaks a limit or leaves the IP stuck, and 
      - serious
      - Delay budgets of 5 ns and 20 ns with a small change over V and T, weak-inversion stages,
        clamped first-stage swing.
-     - ``comp`` (``td_hi_ns``, ``td_lo_ns``) and ``drift`` at every corner.
+     - ``comp`` (``td_hi_ns``, ``td_lo_ns``) and ``drift`` at every corner. The slow_cold drift
+       run stops in ngspice and stands in ``signoff/pending``.
    * - R4
      - Voice-detect mode. Switching mirror units at their VBP gates halves the dominant-pole
        capacitance and the margin falls to about 38°.
