@@ -56,7 +56,8 @@ of the transient stop times of the deck.
      - 1.2
      - 1.4
 
-The spec check took 78 minutes in all (``report.json``). That is well over the 30 minutes that
+The spec check took 78 minutes in all in that run (``report.json``), and 61 minutes in a
+later run of ``.ci/run`` in a fresh clone with nothing else on the machine. Both are well over the 30 minutes that
 CI aims at, and a whole-circuit transient runs at about 25 s of wall time a simulated
 microsecond, against the 90 s a run that the plan allowed. Most of the time goes into evaluating
 about 280 PSP transistors at every step of at most 1 ns. The ``comp`` and ``tff`` block benches

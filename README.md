@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`,
 which is where vitalclock stands now. `.ci/run` installs make and the Python packages (numpy,
-scipy, pytest, matplotlib) and runs `make test`. The sign-off takes about 80 minutes on 8 cores
+scipy, pytest, matplotlib) and runs `make test`. The sign-off takes about an hour on 8 cores
 (`doc/bench_times.rst`); `make longruns` holds the 1 ms supply ramp, which is too long for CI.
 
 ## Layout of the project
