@@ -19,7 +19,8 @@ RAMP_SETTLE_FROM = 10e-6        # startup ramp: periods counted from 10 us after
 RAMP_MIN_EDGES = 4              # rising edges after that which count as running
 FINAL_PERIODS = 3               # mean of the last periods stands for the final frequency
 PULSE_WINDOW_BEFORE = 1e-6      # modechg: pulses counted from 1 us before the change or disable
-HI_REFERENCE_SPAN = 2e-6        # modechg: performance-mode period taken over 2 us before the changes
+HI_REFERENCE_SPAN = 2e-6        # modechg, disable: performance-mode period over 2 us before the event
+MODE_CHANGES = 6                # modechg: five at unrelated phases, then one back up
 
 DRIFT_POINTS = ["1v10_-20c", "1v10_85c", "1v30_-20c", "1v30_85c"]
 
@@ -157,33 +158,37 @@ def startup(folder):
 
 
 def modechg(folder):
-    shortest = np.inf
+    t, columns, clk, vdd = load(folder, "modechg.dat")
+    changes = crossings(t, columns["v(xh.mode)"], vdd / 2, "both")
+    if len(changes) != MODE_CHANGES:
+        raise MeasurementError(f"modechg.dat: {len(changes)} mode changes, expected {MODE_CHANGES}")
+    hi_period = 1 / frequency(t, clk, vdd / 2, changes[0] - HI_REFERENCE_SPAN, changes[0])
+    shortest = min_pulse(t, clk, vdd / 2, changes[0] - PULSE_WINDOW_BEFORE, t[-1])
+
+    # settling after the last change down, then after the change back up
     worst_settle = 0.0
-    hi_period = None
-    for run, final_direction in (("down", "fall"), ("up", "rise")):
-        name = f"modechg_{run}.dat"
-        t, columns, clk, vdd = load(folder, name)
-        changes = crossings(t, columns["v(xh.mode)"], vdd / 2, "both")
-        if len(changes) != 5:
-            raise MeasurementError(f"{name}: {len(changes)} mode changes, expected 5")
-        if run == "down":
-            hi_period = 1 / frequency(t, clk, vdd / 2, changes[0] - HI_REFERENCE_SPAN, changes[0])
-        shortest = min(shortest, min_pulse(t, clk, vdd / 2, changes[0] - PULSE_WINDOW_BEFORE,
-                                           t[-1]))
-        spans = periods(t, clk, vdd / 2, changes[-1] + SETTLE_CHECK_FROM, t[-1])
+    for start, stop in ((changes[-2], changes[-1]), (changes[-1], t[-1])):
+        spans = periods(t, clk, vdd / 2, start + SETTLE_CHECK_FROM, stop)
         final = float(np.mean(spans[-FINAL_PERIODS:]))
         worst_settle = max(worst_settle, settling(
-            t, clk, vdd / 2, changes[-1] + SETTLE_CHECK_FROM, final=final)[0])
-
-    for mode in ("hi", "lo"):
-        name = f"modechg_off_{mode}.dat"
-        t, columns, clk, vdd = load(folder, name)
-        disable = event(t, columns["v(xh.en)"], vdd, "fall", name)
-        if clk[-1] > 0.1 * vdd:
-            raise MeasurementError(f"{name}: CLK does not stop low after the disable")
-        shortest = min(shortest, min_pulse(t, clk, vdd / 2, disable - PULSE_WINDOW_BEFORE, t[-1]))
+            t, clk, vdd / 2, start + SETTLE_CHECK_FROM, final=final, t_to=stop)[0])
 
     report({"min_pulse_pct": 100 * shortest / hi_period, "settle_pct": worst_settle})
+
+
+def disable(folder):
+    shortest = np.inf
+    hi_period = None
+    for mode in ("hi", "lo"):
+        name = f"disable_{mode}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        off = event(t, columns["v(xh.en)"], vdd, "fall", name)
+        if clk[-1] > 0.1 * vdd:
+            raise MeasurementError(f"{name}: CLK does not stop low after the disable")
+        if mode == "hi":
+            hi_period = 1 / frequency(t, clk, vdd / 2, off - HI_REFERENCE_SPAN, off)
+        shortest = min(shortest, min_pulse(t, clk, vdd / 2, off - PULSE_WINDOW_BEFORE, t[-1]))
+    report({"min_pulse_pct": 100 * shortest / hi_period})
 
 
 def stall(folder):
@@ -222,7 +227,8 @@ def ramp_1ms(folder):
     })
 
 
-BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc, "startup": startup, "modechg": modechg}
+BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc, "startup": startup, "modechg": modechg,
+           "disable": disable}
 
 
 def main(argv):

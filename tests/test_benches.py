@@ -75,3 +75,100 @@ def test_main_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         benches.main(["meas", "osc"])
+
+
+def edge_file(path, edges, t_end, en_steps, mode_steps):
+    """CLK toggling at the given edge times (first edge rising), EN and MODE as step lists."""
+    def steps(levels, times):
+        corners = [(0.0, levels[0])]
+        for k, when in enumerate(times):
+            corners += [(when, levels[k % 2]), (when + 1e-9, levels[(k + 1) % 2])]
+        corners.append((t_end, corners[-1][1]))
+        return np.array(corners)
+
+    clk_wave = steps((0.0, VDD), edges)
+    en_wave = steps((0.0, VDD), en_steps)
+    mode_wave = steps(mode_steps[0], mode_steps[1])
+    times = np.unique(np.concatenate([clk_wave[:, 0], clk_wave[:, 0] + 1e-9,
+                                      np.arange(0, t_end, 20e-9), [t_end]]))
+    times = times[times <= t_end]
+    columns = [np.interp(times, w[:, 0], w[:, 1]) for w in (clk_wave, en_wave, mode_wave)]
+    rows = ["time v(CLK) v(xh.en) v(xh.mode)"]
+    rows += [f"{a:.12e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(times, *columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def clock_edges(start, stop, period, duty=0.5):
+    edges = []
+    t = start
+    while t + period <= stop:
+        edges += [t, t + duty * period]
+        t += period
+    return edges
+
+
+MODE_STEPS = [4e-6, 5.31e-6, 6.73e-6, 8.12e-6, 9.5e-6, 35e-6]
+MODECHG_END = 56.5e-6
+
+
+def modechg_edges(short_at, short_high):
+    """Performance and voice-detect clocks between the mode steps, one pulse of 70 ns planted."""
+    bounds = MODE_STEPS + [MODECHG_END]
+    edges = []
+    t = 0.3e-6
+    for k, stop in enumerate(bounds):
+        period = 1 / F_HI if k % 2 == 0 else 1 / F_LO
+        while t < stop:
+            edges += [t, t + period / 2]
+            t += period
+    edges = [edge for edge in edges if edge < MODECHG_END - 10e-9]
+    k = int(np.searchsorted(edges, short_at))
+    if (k % 2 == 0) != short_high:
+        k += 1
+    shift = edges[k] + 70e-9 - edges[k + 1]
+    edges[k + 1:] = [edge + shift for edge in edges[k + 1:]]
+    return [edge for edge in edges if edge < MODECHG_END - 10e-9]
+
+
+@pytest.mark.parametrize("short_high", [True, False])
+def test_modechg_finds_a_short_pulse_of_either_level(tmp_path, capsys, short_high):
+    edge_file(tmp_path / "modechg.dat", modechg_edges(6.0e-6, short_high), MODECHG_END,
+              [0.2e-6], ((VDD, 0.0), MODE_STEPS))
+    benches.modechg(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["min_pulse_pct"]) == pytest.approx(100 * 70e-9 * F_HI, abs=0.5)
+    assert float(figures["settle_pct"]) < 0.1
+
+
+def test_modechg_wrong_count_of_mode_changes_fails(tmp_path):
+    edge_file(tmp_path / "modechg.dat", modechg_edges(6.0e-6, True), MODECHG_END,
+              [0.2e-6], ((VDD, 0.0), MODE_STEPS[:-1]))
+    with pytest.raises(MeasurementError, match="mode changes"):
+        benches.modechg(tmp_path)
+
+
+def disable_files(folder, short_mode):
+    """Clocks that stop at the first fall after EN falls, one run ending in a pulse of 60 ns."""
+    for mode, period, off, end in (("hi", 1 / F_HI, 5.11e-6, 6.6e-6),
+                                   ("lo", 1 / F_LO, 7.4e-6, 9.5e-6)):
+        edges = clock_edges(0.4e-6, off + period, period)
+        stop = next(k for k in range(1, len(edges), 2) if edges[k] > off)
+        edges = edges[:stop + 1]
+        if mode == short_mode:
+            edges[-1] = edges[-2] + 60e-9
+        edge_file(folder / f"disable_{mode}.dat", edges, end, [0.2e-6, off], ((VDD, VDD), []))
+
+
+@pytest.mark.parametrize("short_mode", ["hi", "lo"])
+def test_disable_finds_the_short_pulse_in_either_run(tmp_path, capsys, short_mode):
+    disable_files(tmp_path, short_mode)
+    benches.disable(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["min_pulse_pct"]) == pytest.approx(100 * 60e-9 * F_HI, abs=0.5)
+
+
+def test_disable_missing_run_fails(tmp_path):
+    disable_files(tmp_path, "hi")
+    (tmp_path / "disable_lo.dat").unlink()
+    with pytest.raises(MeasurementError, match="not found"):
+        benches.disable(tmp_path)
