@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest signoff longruns clean
+.PHONY: all sim test pytest signoff longruns crossings mismatch300 mismatch-budget clean
 
 all: test
 
@@ -26,6 +26,18 @@ signoff:
 	exit $$status
 
 # OUTSIDE CI
+CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot
+
+crossings:
+	signoff sim benches/long/crossings.toml bias comp tff --corner $(CROSSINGS)
+
+mismatch300:
+	signoff sim signoff/vitalclock.toml osc_mc --corner tt --samples 300 --out build/mismatch/all300
+	$(PYTHON) -m meas.mismatch build/mismatch/all300
+
+mismatch-budget:
+	$(PYTHON) benches/long/mismatch_budget.py 30
+
 longruns:
 	signoff sim benches/long/long.toml ramp_1ms --corner slow_cold
 

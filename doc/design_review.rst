@@ -157,6 +157,67 @@ is run with ``signoff sim`` while designing.
        the rows ``stall_recover`` and ``stall_disable``. The 1 ms ramp at slow_cold is the
        ``make longruns`` target, which has not been run yet and stands in ``signoff/pending``.
 
+Second round: the specified current generator
+---------------------------------------------
+
+The first circuit's NMOS-input OTA (change A1 below) was replaced by the PMOS-input OTA that the
+specification names, driving the gate NG of an NMOS sink into a diode-connected PMOS reference.
+One reviewer who had only the specification and the changed plan worked its cases by reading,
+with no simulation. R27 was found by reading the first circuit's waveforms. R23 replaces the VBP
+preset of R20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R22
+     - Every corner, with the first circuit's pull-down on VBP carried over. The copy feeds R more
+       than Iref, VR rises above VREF, the OTA holds NG at ground, and the current collapses when
+       the injection stops.
+     - serious
+     - The start-up acts on NG, never on VBP, and the sense that ends it is not satisfied by the
+       start-up's own current.
+     - ``bias`` (EN step, supply ramps, EN-low pulses) at every corner, ``bias_start``.
+   * - R23
+     - slow_cold, voice-detect mode. Released at half current, the OTA slews its MIM for 2.2 to
+       2.5 us and bias_start lands near 3 us.
+     - serious
+     - NG is preset to a matched NMOS diode fed by an rppd start-up current of 1.1 to 1.4 times the
+       final current, held until the sensed current passes about 90 %.
+     - ``bias`` at slow_cold in voice-detect mode (``start_us``, ``vbp_settle_us``).
+   * - R24
+     - tt and slow_cold, voice-detect mode. The switched-off units add about 30 % to VBP's
+       capacitance, and a margin sized in performance mode falls to 40 to 45 °.
+     - serious
+     - The NG MIM is sized at slow_cold in voice-detect mode, with every pole listed.
+     - ``bias`` prints the worse margin of both modes (``bias_pm``), at every corner and at the
+       crossings. The fault ``fault_compensation`` removes the MIM and must fail ``bias_pm``.
+   * - R25
+     - tt, voice-detect mode. The diode branch adds 1 to 1.6 uA to the first circuit's 7.17 uA.
+     - minor
+     - The diode branch is capped at 1.5 Iref and the OTA tail stays near Iref/12. The 5 uA
+       stretch is out of reach in this architecture.
+     - ``osc`` (``idd_hi_ua``, ``idd_lo_ua``) at tt.
+   * - R26
+     - slow_cold, voice-detect mode. A slewing start-up leaves Iref about 1 % low at 5 us, inside
+       the steady-state windows.
+     - minor
+     - R23's preset brings the settling under 5 us.
+     - ``startup`` prints the frequency error 5 us after EN in each mode.
+   * - R27
+     - slow_cold, 10 us supply ramp with EN high and a 100 ns EN-low pulse at 5 us. BIASOK follows
+       the supply from 0.46 V while Iref stays near 1 nA, hold ends at 0.54 V, and no current ever
+       flows.
+     - serious
+     - Zero current reads as "not OK" by construction, the start-up detects the zero-current
+       state itself, and hold lasts until the supply can run the comparator, with Q cleared.
+     - ``startup_ramp`` in both modes at every corner (row ``startup_ramp``).
+
 Changes after the review
 ------------------------
 

@@ -121,7 +121,9 @@ def read_drift_point(folder, point):
 def osc_mc(folder):
     t, columns, clk, vdd = load(folder, "osc_mc.dat")
     en_rise = event(t, columns["v(xh.en)"], vdd, "rise", "osc_mc.dat")
-    report({"f_mhz": frequency(t, clk, vdd / 2, en_rise + DRIFT_SETTLE_AFTER_EN, t[-1]) / 1e6})
+    start = en_rise + DRIFT_SETTLE_AFTER_EN
+    report({"f_mhz": frequency(t, clk, vdd / 2, start, t[-1]) / 1e6,
+            "duty_pct": duty_cycle(t, clk, vdd / 2, start, t[-1])})
 
 
 def startup(folder):
