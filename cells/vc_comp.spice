@@ -46,15 +46,23 @@ XTB3 SB VBT TB1 VDD sg13_lv_pmos w=4u l=1u
 
 * INPUT PAIRS
 * Short channels keep the channel charge small. It goes as I*L^2 and lands on the ramp when a
-* pair takes over the tail just as its ramp is released.
-XPA1 Y RAMPA SA SA sg13_lv_pmos w=16u l=0.35u ng=2  ; weak inversion, 0.6 mV sigma per device
-XPA2 X VREFC SA SA sg13_lv_pmos w=16u l=0.35u ng=2
-XPB1 Y RAMPB SB SB sg13_lv_pmos w=16u l=0.35u ng=2
-XPB2 X VREFC SB SB sg13_lv_pmos w=16u l=0.35u ng=2
+* pair takes over the tail just as its ramp is released. Each device is two halves on opposite
+* corners of a common-centroid quad.
+XPA1A Y RAMPA SA SA sg13_lv_pmos w=8u l=0.35u ng=2  ; weak inversion, 0.93 mV sigma per 16 um device
+XPA1B Y RAMPA SA SA sg13_lv_pmos w=8u l=0.35u ng=2
+XPA2A X VREFC SA SA sg13_lv_pmos w=8u l=0.35u ng=2
+XPA2B X VREFC SA SA sg13_lv_pmos w=8u l=0.35u ng=2
+XPB1A Y RAMPB SB SB sg13_lv_pmos w=8u l=0.35u ng=2
+XPB1B Y RAMPB SB SB sg13_lv_pmos w=8u l=0.35u ng=2
+XPB2A X VREFC SB SB sg13_lv_pmos w=8u l=0.35u ng=2
+XPB2B X VREFC SB SB sg13_lv_pmos w=8u l=0.35u ng=2
 
 * SHARED LOAD
-XL1 Y Y VSS VSS sg13_lv_nmos w=4u l=4u  ; 1 mV sigma per device, area limited by the mirror pole
-XL2 X Y VSS VSS sg13_lv_nmos w=4u l=4u
+* Halves interdigitated as L1 L2 L2 L1.
+XL1A Y Y VSS VSS sg13_lv_nmos w=2u l=4u  ; 1 mV sigma per 4 um device, area limited by the mirror pole
+XL1B Y Y VSS VSS sg13_lv_nmos w=2u l=4u
+XL2A X Y VSS VSS sg13_lv_nmos w=2u l=4u
+XL2B X Y VSS VSS sg13_lv_nmos w=2u l=4u
 
 * SECOND STAGE
 XG1 Z X VSS VSS sg13_lv_nmos w=4u l=0.5u  ; weak inversion at 4 x Iref, small load on X
