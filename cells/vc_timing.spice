@@ -24,9 +24,11 @@ XTPA GA MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
 XPUA GA MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP A CAPACITOR AND RESET
-XCAPA RAMPA VSS cap_cmim w=26u l=26u  ; 1.01 pF
+XCAPA0 RAMPA VSS cap_cmim w=12.97u l=12.97u  ; four units of a common-centroid array, 1.02 pF in all
+XCAPA1 RAMPA VSS cap_cmim w=12.97u l=12.97u
+XCAPA2 RAMPA VSS cap_cmim w=12.97u l=12.97u
+XCAPA3 RAMPA VSS cap_cmim w=12.97u l=12.97u
 XRSA RAMPA RSTA VSS VSS sg13_lv_nmos w=1.4u l=0.13u  ; start within 2 mV, leakage about 1.4 nA at fast_hot
-CWA RAMPA VSS 4f  ; wire load
 
 * RAMP B MIRROR OUTPUT
 XMB0 SB0 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; same unit as the three reference units in vc_bias, 2 um wide against W spread
@@ -52,7 +54,9 @@ XTPB GB MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
 XPUB GB MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP B CAPACITOR AND RESET
-XCAPB RAMPB VSS cap_cmim w=26u l=26u  ; 1.01 pF
+XCAPB0 RAMPB VSS cap_cmim w=12.97u l=12.97u  ; four units of a common-centroid array, 1.02 pF in all
+XCAPB1 RAMPB VSS cap_cmim w=12.97u l=12.97u
+XCAPB2 RAMPB VSS cap_cmim w=12.97u l=12.97u
+XCAPB3 RAMPB VSS cap_cmim w=12.97u l=12.97u
 XRSB RAMPB RSTB VSS VSS sg13_lv_nmos w=1.4u l=0.13u  ; start within 2 mV, leakage about 1.4 nA at fast_hot
-CWB RAMPB VSS 4f  ; wire load
 .ends vc_timing

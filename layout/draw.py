@@ -165,8 +165,9 @@ TAP_HEIGHT = 1.0
 
 
 class Device:
-    def __init__(self, name, w, l, ng, strips, gate):
+    def __init__(self, name, w, l, ng, strips, gate, at=None):
         self.name = name
+        self.at = at  # left edge of the active, where it must line up with another row
         self.w = w
         self.l = l
         self.ng = ng
@@ -240,8 +241,11 @@ class Floorplan:
         tap_y = y + height + 1.0
         for group in row:
             x += group.shift
-            start = x
+            start = None
             for device in group.devices:
+                if device.at is not None:
+                    x = device.at
+                start = x if start is None else start
                 mos = Mos(block, group.kind, device.w, f"{device.l}u", device.ng, x, y)
                 device.mos = mos
                 x = mos.right + DEVICE_GAP

@@ -1,0 +1,150 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import PAD, WIRE, Block, Device, Floorplan, Group  # noqa: E402
+
+N, P = "nmos", "pmos"
+PORTS = ["VDD", "VSS", "VBP", "VBPC", "MODEI", "MODEIB", "RSTA", "RSTB", "RAMPA", "RAMPB"]
+
+block = Block("vc_timing")
+
+# MIRROR UNITS
+# Sixteen units interdigitated as ABBA ABBA ABBA ABBA with a dummy at each end. The four
+# always-on units sit at the middle, so both modes share one centroid.
+PITCH = 5.28  # 2 um by 4 um unit and the gap
+CASCODE_SHIFT = 4.38  # puts the cascode's source under the unit's drain
+ALWAYS_ON = {6: "B", 7: "A", 8: "A", 9: "B"}
+
+order = []
+count = {"A": 2, "B": 2}
+seen = {"A": 0, "B": 0}
+for position in range(16):
+    side = "ABBA"[position % 4]
+    if position in ALWAYS_ON:
+        index = seen[side]
+        seen[side] += 1
+    else:
+        index = count[side]
+        count[side] += 1
+    order.append((side, index))
+
+mirrors = [Device("XMD0", "2u", 4, 1, ["VDD", "VDD"], "VDD", at=0.0)]
+cascodes = [Device("XCD0", "2u", 1, 1, ["VDD", "VDD"], "VDD", at=CASCODE_SHIFT)]
+for slot, (side, index) in enumerate(order, start=1):
+    x = slot * PITCH
+    source = f"S{side}{index}"
+    mirrors.append(Device(f"XM{side}{index}", "2u", 4, 1, ["VDD", source], "VBP", at=x))
+    gate = "VBPC" if index < 2 else f"G{side}"
+    cascodes.append(Device(f"XC{side}{index}", "2u", 1, 1, [source, f"RAMP{side}"], gate, at=x + CASCODE_SHIFT))
+mirrors.append(Device("XMD1", "2u", 4, 1, ["VDD", "VDD"], "VDD", at=17 * PITCH))
+cascodes.append(Device("XCD1", "2u", 1, 1, ["VDD", "VDD"], "VDD", at=17 * PITCH + CASCODE_SHIFT))
+direct = [f"S{side}{index}" for side, index in order]
+
+# MODE SWITCHES AND RESETS
+switches_p = [
+    Group(P, "VDD", [
+        Device("XTPA", "0.5u", 0.13, 1, ["GA", "VBPC"], "MODEIB"),
+        Device("XPUA", "0.5u", 0.13, 1, ["GA", "VDD"], "MODEI"),
+        Device("XPUB", "0.5u", 0.13, 1, ["GB", "VDD"], "MODEI"),
+        Device("XTPB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEIB"),
+    ], shift=30.0),
+]
+switches_n = [
+    Group(N, "VSS", [
+        Device("XRSA", "1.4u", 0.13, 1, ["RAMPA", "VSS"], "RSTA"),
+        Device("XTNA", "0.5u", 0.13, 1, ["GA", "VBPC"], "MODEI"),
+        Device("XTNB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEI"),
+        Device("XRSB", "1.4u", 0.13, 1, ["RAMPB", "VSS"], "RSTB"),
+    ], shift=30.0),
+]
+
+plan = Floorplan(block, [[Group(P, "VDD", mirrors)], [Group(P, "VDD", cascodes)], switches_p, switches_n],
+                 direct=direct)
+plan.place()
+plan.wire(labels=PORTS)
+
+# CAPACITOR ARRAY
+# Each 1 pF ramp capacitor is four units, placed as ABBA over BAAB, with a narrow dummy at each
+# end of each row. A top plates join on TopMetal1 buses above and below the array, B top
+# plates on one bus between the rows. Every bottom plate is VSS on Metal5.
+UNIT = 12.97  # four units give the 26 um square's area and perimeter capacitance
+DUMMY = 4.0
+GAP = 2.0
+ROW_GAP = 6.4  # B bus with TopMetal1 spacing to both rows
+BUS = 2.0
+TM1_SPACE = 1.64
+TIE = 0.63  # half the TopMetal1 landing of a TopVia1
+
+layout = block.layout
+x_join = 2.0
+x_tie_left = x_join + BUS + TM1_SPACE + TIE
+x_dummy_left = x_tie_left + TIE + 1.5
+x_units = [x_dummy_left + DUMMY + GAP + k * (UNIT + GAP) for k in range(4)]
+x_dummy_right = x_units[-1] + UNIT + GAP
+x_tie_right = x_dummy_right + DUMMY + 1.5 + TIE
+
+y_top_bus = plan.bottom - 2.5 - BUS / 2
+y_row_top = y_top_bus - BUS / 2 - 1.7 - UNIT
+y_mid_bus = y_row_top - ROW_GAP / 2
+y_row_bottom = y_row_top - ROW_GAP - UNIT
+y_bottom_bus = y_row_bottom - 1.7 - BUS / 2
+
+rows = [(y_row_top, "ABBA", +1), (y_row_bottom, "BAAB", -1)]
+for y_row, pattern, a_direction in rows:
+    centre = y_row + UNIT / 2
+    for k, side in enumerate(pattern):
+        block.pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x_units[k], y_row)
+        x = x_units[k] + UNIT / 2
+        if side == "A":
+            target = y_top_bus if a_direction > 0 else y_bottom_bus
+        else:
+            target = y_mid_bus
+        block.box("TopMetal1", x - BUS / 2, centre, x + BUS / 2, target)
+
+    # dummies, top plates tied to the bottom plate outside the MIM
+    for x_dummy, x_tie in ((x_dummy_left, x_tie_left), (x_dummy_right, x_tie_right)):
+        block.pcell("cmim", {"w": f"{DUMMY}u", "l": f"{UNIT}u"}, x_dummy, y_row)
+        block.box("TopMetal1", x_tie, centre - 0.82, x_dummy + DUMMY / 2, centre + 0.82)
+        block.square("TopVia1", x_tie, centre, 0.42)
+
+    # bottom plates
+    block.box("Metal5", x_tie_left - 0.6, y_row - 0.6, x_tie_right + 0.6, y_row + UNIT + 0.6)
+
+# bottom plates of both rows joined at the ends only, so the B bus sees no Metal5 beneath
+for x_tie in (x_tie_left, x_tie_right):
+    block.box("Metal5", x_tie - 0.6, y_row_bottom, x_tie + 0.6, y_row_top + UNIT)
+
+# A buses, joined on the left
+x_a_end = plan.columns["RAMPA"]
+block.box("TopMetal1", x_join, y_top_bus - BUS / 2, x_a_end + 0.8, y_top_bus + BUS / 2)
+block.box("TopMetal1", x_join, y_bottom_bus - BUS / 2, x_units[2] + UNIT / 2 + BUS / 2, y_bottom_bus + BUS / 2)
+block.box("TopMetal1", x_join, y_bottom_bus - BUS / 2, x_join + BUS, y_top_bus + BUS / 2)
+
+# B bus
+x_b_end = plan.columns["RAMPB"]
+block.box("TopMetal1", x_units[0] + UNIT / 2 - BUS / 2, y_mid_bus - BUS / 2, x_b_end + 0.8, y_mid_bus + BUS / 2)
+
+
+def drop_to_column(net, y, from_top_metal):
+    x = plan.columns[net]
+    if from_top_metal:
+        block.square("TopVia1", x, y, 0.42)
+        block.square("Metal5", x, y, 0.62)
+    block.stack(2, 5, x, y)
+    plan.extend_column(net, y)
+
+
+drop_to_column("RAMPA", y_top_bus, True)
+drop_to_column("RAMPB", y_mid_bus, True)
+
+# VSS from the bottom plates
+y_vss = y_row_bottom + UNIT / 2
+x_vss = plan.columns["VSS"]
+block.box("Metal5", x_tie_right, y_vss - 0.5, x_vss + 0.3, y_vss + 0.5)
+drop_to_column("VSS", y_vss, False)
+
+plan.label_ports(PORTS)
+
+os.makedirs("build/layout", exist_ok=True)
+block.write("build/layout/vc_timing.gds")
