@@ -185,10 +185,12 @@ class Group:
 
 
 class Floorplan:
-    def __init__(self, block, rows, direct=(), x0=0.0):
+    def __init__(self, block, rows, direct=(), x0=0.0, ends=None, column_order=()):
         self.block = block
         self.rows = rows
         self.direct = set(direct)
+        self.ends = ends or {}  # channel -> (nets at the top, nets at the bottom), to keep nets apart
+        self.column_order = list(column_order)
         self.x0 = x0
         self.up = [[] for _ in range(len(rows) + 1)]  # channel -> [(net, x, y)]
         self.down = [[] for _ in range(len(rows) + 1)]
@@ -213,7 +215,11 @@ class Floorplan:
         for net in nets:
             if net not in ordered:
                 ordered.append(net)
-        return ordered
+        first, last = self.ends.get(index, ((), ()))
+        first = [net for net in first if net in ordered]
+        last = [net for net in last if net in ordered]
+        middle = [net for net in ordered if net not in first and net not in last]
+        return first + middle + last
 
     def place(self, top_y=0.0, min_tracks=3):
         block = self.block
@@ -293,7 +299,12 @@ class Floorplan:
         for (index, net) in spans:
             channels.setdefault(net, []).append(index)
         x_column = self.right + 1.0
-        for net in sorted(channels, key=lambda n: (n not in labels, n)):
+        def rank(net):
+            if net in self.column_order:
+                return (0, self.column_order.index(net), net)
+            return (1 if net in labels else 2, 0, net)
+
+        for net in sorted(channels, key=rank):
             if len(channels[net]) > 1 or net in labels:
                 self.columns[net] = x_column
                 x_column += COLUMN_PITCH

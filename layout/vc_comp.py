@@ -117,7 +117,18 @@ logic_n = [
     ]),
 ]
 
-plan = Floorplan(block, [tails, loads, quad_top, quad_bottom, logic_p, stage_n, logic_n])
+# Tracks of the two ramps, and of the two load nodes, are kept at opposite ends of each channel.
+ends = {
+    2: (["RAMPA", "SA"], ["SB", "RAMPB"]),
+    3: (["RAMPA", "SA", "Y"], ["X", "SB", "RAMPB"]),
+    4: (["Y", "SB", "SA"], ["VDD", "X"]),
+    5: (["Y", "VSS"], ["VDD", "X"]),
+    6: (["Y"], ["VSS", "X"]),
+    7: (["OUT"], ["VSS", "X"]),
+}
+columns = ["RAMPA", "VREFC", "VSS", "RAMPB", "Y", "VDD", "VBT", "X"]
+plan = Floorplan(block, [tails, loads, quad_top, quad_bottom, logic_p, stage_n, logic_n], ends=ends,
+                 column_order=columns)
 plan.place()
 plan.wire(labels=PORTS)
 plan.label_ports(PORTS)

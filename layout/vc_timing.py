@@ -59,15 +59,18 @@ switches_n = [
     ], shift=30.0),
 ]
 
+ends = {2: (["RAMPA"], ["RAMPB"]), 4: (["RAMPA"], ["VSS", "RAMPB"])}
+columns = ["RAMPA", "VDD", "VBPC", "VBP", "RAMPB", "VSS"]
 plan = Floorplan(block, [[Group(P, "VDD", mirrors)], [Group(P, "VDD", cascodes)], switches_p, switches_n],
-                 direct=direct)
+                 direct=direct, ends=ends, column_order=columns)
 plan.place()
 plan.wire(labels=PORTS)
 
 # CAPACITOR ARRAY
 # Each 1 pF ramp capacitor is four units, placed as ABBA over BAAB, with a narrow dummy at each
 # end of each row. A top plates join on TopMetal1 buses above and below the array, B top
-# plates on one bus between the rows. Every bottom plate is VSS on Metal5.
+# plates on one bus between the rows, and both run straight to their columns. Every bottom
+# plate is VSS on Metal5.
 UNIT = 12.97  # four units give the 26 um square's area and perimeter capacitance
 DUMMY = 4.0
 GAP = 2.0
@@ -77,8 +80,7 @@ TM1_SPACE = 1.64
 TIE = 0.63  # half the TopMetal1 landing of a TopVia1
 
 layout = block.layout
-x_join = 2.0
-x_tie_left = x_join + BUS + TM1_SPACE + TIE
+x_tie_left = 4.0
 x_dummy_left = x_tie_left + TIE + 1.5
 x_units = [x_dummy_left + DUMMY + GAP + k * (UNIT + GAP) for k in range(4)]
 x_dummy_right = x_units[-1] + UNIT + GAP
@@ -115,11 +117,11 @@ for y_row, pattern, a_direction in rows:
 for x_tie in (x_tie_left, x_tie_right):
     block.box("Metal5", x_tie - 0.6, y_row_bottom, x_tie + 0.6, y_row_top + UNIT)
 
-# A buses, joined on the left
+# A buses, joined by the RAMPA column
 x_a_end = plan.columns["RAMPA"]
-block.box("TopMetal1", x_join, y_top_bus - BUS / 2, x_a_end + 0.8, y_top_bus + BUS / 2)
-block.box("TopMetal1", x_join, y_bottom_bus - BUS / 2, x_units[2] + UNIT / 2 + BUS / 2, y_bottom_bus + BUS / 2)
-block.box("TopMetal1", x_join, y_bottom_bus - BUS / 2, x_join + BUS, y_top_bus + BUS / 2)
+x_a_start = x_units[0] + UNIT / 2 - BUS / 2
+block.box("TopMetal1", x_a_start, y_top_bus - BUS / 2, x_a_end + 0.8, y_top_bus + BUS / 2)
+block.box("TopMetal1", x_units[1] + UNIT / 2 - BUS / 2, y_bottom_bus - BUS / 2, x_a_end + 0.8, y_bottom_bus + BUS / 2)
 
 # B bus
 x_b_end = plan.columns["RAMPB"]
@@ -136,6 +138,7 @@ def drop_to_column(net, y, from_top_metal):
 
 
 drop_to_column("RAMPA", y_top_bus, True)
+drop_to_column("RAMPA", y_bottom_bus, True)
 drop_to_column("RAMPB", y_mid_bus, True)
 
 # VSS from the bottom plates
