@@ -185,12 +185,15 @@ class Group:
 
 
 class Floorplan:
-    def __init__(self, block, rows, direct=(), x0=0.0, ends=None, column_order=()):
+    def __init__(self, block, rows, direct=(), x0=0.0, ends=None, column_order=(), local=()):
         self.block = block
         self.rows = rows
         self.direct = set(direct)
         self.ends = ends or {}  # channel -> (nets at the top, nets at the bottom), to keep nets apart
         self.column_order = list(column_order)
+        self.local = set(local)  # nets joined by a Metal4 column among their own devices
+        self.local_columns = {}
+        self.column_span = {}
         self.x0 = x0
         self.up = [[] for _ in range(len(rows) + 1)]  # channel -> [(net, x, y)]
         self.down = [[] for _ in range(len(rows) + 1)]
@@ -298,6 +301,9 @@ class Floorplan:
         channels = {}
         for (index, net) in spans:
             channels.setdefault(net, []).append(index)
+        for net in sorted(self.local):
+            if net in channels:
+                self.local_columns[net] = self.free_x(net, channels[net], spans)
         x_column = self.right + 1.0
         def rank(net):
             if net in self.column_order:
@@ -305,6 +311,8 @@ class Floorplan:
             return (1 if net in labels else 2, 0, net)
 
         for net in sorted(channels, key=rank):
+            if net in self.local_columns:
+                continue
             if len(channels[net]) > 1 or net in labels:
                 self.columns[net] = x_column
                 x_column += COLUMN_PITCH
@@ -313,14 +321,25 @@ class Floorplan:
         for (index, net), xs in spans.items():
             track = self.tracks[(index, net)]
             right = max(xs)
+            left = min(xs)
             if net in self.columns:
                 right = self.columns[net]
                 block.cut(2, right, track)
-            block.box("Metal3", min(xs) - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+            if net in self.local_columns:
+                x = self.local_columns[net]
+                left, right = min(left, x), max(right, x)
+                block.cut(3, x, track)
+            right = max(right, left + 0.5)  # minimum area
+            block.box("Metal3", left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+
+        for net, x in self.local_columns.items():
+            ys = [self.tracks[(index, net)] for index in channels[net]]
+            self.column_span[net] = (min(ys), max(ys))
+            top = max(max(ys) + 0.15, min(ys) + 0.6)
+            block.box("Metal4", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, top)
 
         for net, x in self.columns.items():
             ys = [self.tracks[(index, net)] for index in channels[net]]
-            self.column_span = getattr(self, "column_span", {})
             self.column_span[net] = (min(ys), max(ys))
             top = max(max(ys) + 0.15, min(ys) + 0.6)  # a lone junction still needs the minimum area
             block.box("Metal2", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, top)
@@ -338,6 +357,27 @@ class Floorplan:
             high = max(y for _, y in pads)
             block.box("Metal2", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
 
+    def free_x(self, net, indices, spans):
+        """An x near the net's own strips and gates where a Metal4 column meets no other Metal4."""
+        xs = [x for index in indices for x in spans[(index, net)]]
+        centre = sum(xs) / len(xs)
+        first, last = min(indices), max(indices)
+        low = self.tracks[(last, net)] - 0.5
+        high = self.tracks[(first, net)] + 0.5
+        blocked = []
+        for index in range(first, last + 1):
+            for net_up, x, y in self.up[index]:
+                if y <= high and self.tracks[(index, net_up)] >= low:
+                    blocked.append(x)
+        blocked += list(self.local_columns.values())
+        for step in range(0, 20000):
+            for x in (centre + step * GRID * 2, centre - step * GRID * 2):
+                if x < self.x0 or x > self.right:
+                    continue
+                if all(abs(x - other) > 0.52 for other in blocked):
+                    return snap(x)
+        raise RuntimeError(f"no free column for {net}")
+
     def extend_column(self, net, y):
         """Run a column down (or up) to y, for a connection outside the rows."""
         low, high = self.column_span[net]
@@ -346,6 +386,8 @@ class Floorplan:
 
     def label_ports(self, ports):
         for net in ports:
-            x = self.columns[net]
             low, high = self.column_span[net]
-            self.block.label("Metal2", x, high, net)
+            if net in self.local_columns:
+                self.block.label("Metal4", self.local_columns[net], high, net)
+            else:
+                self.block.label("Metal2", self.columns[net], high, net)

@@ -80,7 +80,7 @@ logic_p = [
     ]),
 ]
 
-# FIRST-STAGE LOAD, SECOND STAGE AND CLAMP
+# FIRST-STAGE LOAD, SECOND STAGE, CLAMP AND HOLD CLAMPS
 # The load pair is interdigitated as halves, L1 L2 L2 L1.
 stage_n = [
     Group(N, "VSS", [
@@ -92,6 +92,9 @@ stage_n = [
         Device("XCL", "4u", 0.5, 1, ["X", "VDD"], "CG"),
         Device("XCR1", "4u", 0.5, 1, ["CH", "CG"], "CG"),
         Device("XCR2", "8u", 0.5, 2, ["VSS", "CH", "VSS"], "CH"),
+        Device("XHO", "0.3u", 0.13, 1, ["OUT", "VSS"], "HOLD"),
+        Device("XO1", "0.5u", 0.13, 1, ["OUT", "VSS"], "Z"),
+        Device("XHX", "0.3u", 0.13, 1, ["X", "VSS"], "HOLD"),
     ]),
 ]
 logic_n = [
@@ -111,24 +114,23 @@ logic_n = [
         Device("XIH1", "0.3u", 0.13, 1, ["HOLDB", "VSS"], "HOLD"),
         Device("XNC3", "0.6u", 0.13, 1, ["NC", "NCI"], "MODEI"),
         Device("XNC4", "0.6u", 0.13, 1, ["NCI", "VSS"], "HOLDB"),
-        Device("XHX", "0.3u", 0.13, 1, ["X", "VSS"], "HOLD"),
-        Device("XO1", "0.5u", 0.13, 1, ["OUT", "VSS"], "Z"),
-        Device("XHO", "0.3u", 0.13, 1, ["OUT", "VSS"], "HOLD"),
     ]),
 ]
 
 # Tracks of the two ramps, and of the two load nodes, are kept at opposite ends of each channel.
+rows = [logic_p, tails, quad_top, quad_bottom, stage_n, loads, logic_n]
 ends = {
     2: (["RAMPA", "SA"], ["SB", "RAMPB"]),
     3: (["RAMPA", "SA", "Y"], ["X", "SB", "RAMPB"]),
-    4: (["Y", "SB", "SA"], ["VDD", "X"]),
-    5: (["Y", "VSS"], ["VDD", "X"]),
-    6: (["Y"], ["VSS", "X"]),
-    7: (["OUT"], ["VSS", "X"]),
+    4: (["Y", "SA", "SB"], ["VSS", "X"]),
+    5: (["Y"], ["VSS", "X"]),
 }
-columns = ["RAMPA", "VREFC", "VSS", "RAMPB", "Y", "VDD", "VBT", "X"]
-plan = Floorplan(block, [tails, loads, quad_top, quad_bottom, logic_p, stage_n, logic_n], ends=ends,
-                 column_order=columns)
+
+# Every net but the supplies is joined by a Metal4 column among its own devices, which keeps
+# the tracks short. The supplies run to the right edge.
+local = {net for row in rows for group in row for device in group.devices
+         for net in device.strip_nets + [device.gate_net]} - {"VDD", "VSS"}
+plan = Floorplan(block, rows, ends=ends, local=local)
 plan.place()
 plan.wire(labels=PORTS)
 plan.label_ports(PORTS)
