@@ -74,10 +74,11 @@ plan.wire(labels=PORTS)
 UNIT = 12.97  # four units give the 26 um square's area and perimeter capacitance
 DUMMY = 4.0
 GAP = 2.0
-ROW_GAP = 6.4  # B bus with TopMetal1 spacing to both rows
+ROW_GAP = 10.0  # B bus well clear of the A plates on both sides
 BUS = 2.0
 TM1_SPACE = 1.64
 TIE = 0.63  # half the TopMetal1 landing of a TopVia1
+BUS_CLEAR = 4.0  # A buses well clear of the B plates
 
 layout = block.layout
 x_tie_left = 4.0
@@ -87,10 +88,10 @@ x_dummy_right = x_units[-1] + UNIT + GAP
 x_tie_right = x_dummy_right + DUMMY + 1.5 + TIE
 
 y_top_bus = plan.bottom - 2.5 - BUS / 2
-y_row_top = y_top_bus - BUS / 2 - 1.7 - UNIT
+y_row_top = y_top_bus - BUS / 2 - BUS_CLEAR - UNIT
 y_mid_bus = y_row_top - ROW_GAP / 2
 y_row_bottom = y_row_top - ROW_GAP - UNIT
-y_bottom_bus = y_row_bottom - 1.7 - BUS / 2
+y_bottom_bus = y_row_bottom - BUS_CLEAR - BUS / 2
 
 rows = [(y_row_top, "ABBA", +1), (y_row_bottom, "BAAB", -1)]
 for y_row, pattern, a_direction in rows:
