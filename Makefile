@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest signoff longruns clean
+.PHONY: all sim test pytest signoff layout layout-plots longruns clean
 
 all: test
 
@@ -11,13 +11,24 @@ sim:
 	signoff sim signoff/vitalclock.toml osc --corner tt
 	$(PYTHON) -m meas.plot $(OSC_RUN)/osc.dat doc/osc_tt.png
 
+# DRAWN BLOCKS
+# IHP's PCells run one script at a time.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/vc_comp.py
+	$(KLAYOUT) -r layout/vc_timing.py
+
+layout-plots: layout
+	$(KLAYOUT) -r layout/plot.py
+
 # CI
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
