@@ -7,13 +7,11 @@ Rsup vsup vdd 10
 Csup vdd 0 100p
 
 * TAIL BIAS
-* A diode of one tail unit fed by 740 kohm of rhigh gives about the reference current, as VBT
-* does in the top.
+* A diode of one tail unit fed through 800 kohm of rppd carries about the reference current,
+* as VBT does in the top, and follows the rppd corner as the reference does.
 Xbt VBT VBT vdd vdd sg13_lv_pmos w=4u l=1u
-Xrb1 VBT rb1 0 rhigh w=0.5u l=28u b=1
-Xrb2 rb1 rb2 0 rhigh w=0.5u l=28u b=1
-Xrb3 rb2 rb3 0 rhigh w=0.5u l=28u b=1
-Xrb4 rb3 0 0 rhigh w=0.5u l=28u b=1
+Xrb1 VBT rb1 0 rppd w=0.5u l=19.5u b=38
+Xrb2 rb1 0 0 rppd w=0.5u l=19.5u b=38
 Xcbt VBT 0 cap_cmim w=18u l=18u
 
 * COMPARATOR REFERENCE
