@@ -219,10 +219,10 @@ class Floorplan:
             if net not in ordered:
                 ordered.append(net)
         first, last = self.ends.get(index, ((), ()))
-        first = [net for net in first if net in ordered]
-        last = [net for net in last if net in ordered]
+        first = [net for net in first if net in ordered or net is None]
+        last = [net for net in last if net in ordered or net is None]
         middle = [net for net in ordered if net not in first and net not in last]
-        return first + middle + last
+        return first + middle + last  # None leaves a track empty
 
     def place(self, top_y=0.0, min_tracks=3):
         block = self.block
@@ -232,7 +232,8 @@ class Floorplan:
             count = max(len(nets), min_tracks)
             first = y_cursor - 0.4
             for k, net in enumerate(nets):
-                self.tracks[(index, net)] = first - k * TRACK_PITCH
+                if net is not None:
+                    self.tracks[(index, net)] = first - k * TRACK_PITCH
             bottom = first - (count - 1) * TRACK_PITCH - 0.4
             self.channel_bottom = bottom
             if index == len(self.rows):

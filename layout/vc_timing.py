@@ -48,7 +48,7 @@ switches_p = [
         Device("XPUA", "0.5u", 0.13, 1, ["GA", "VDD"], "MODEI"),
         Device("XPUB", "0.5u", 0.13, 1, ["GB", "VDD"], "MODEI"),
         Device("XTPB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEIB"),
-    ], shift=30.0),
+    ], shift=86.0),
 ]
 switches_n = [
     Group(N, "VSS", [
@@ -56,11 +56,12 @@ switches_n = [
         Device("XTNA", "0.5u", 0.13, 1, ["GA", "VBPC"], "MODEI"),
         Device("XTNB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEI"),
         Device("XRSB", "1.4u", 0.13, 1, ["RAMPB", "VSS"], "RSTB"),
-    ], shift=30.0),
+    ], shift=86.0),
 ]
 
-ends = {2: (["RAMPA"], ["RAMPB"]), 4: (["RAMPA"], ["VSS", "RAMPB"])}
-columns = ["RAMPA", "VDD", "VBPC", "VBP", "RAMPB", "VSS"]
+# The ramp tracks keep two empty tracks from their neighbours.
+ends = {2: (["RAMPA", None, None], [None, None, "RAMPB"]), 4: (["RAMPA", None, None], [None, None, "RAMPB"])}
+columns = ["RAMPA", "VSS", "RAMPB"]  # VSS shields the ramps from each other
 plan = Floorplan(block, [[Group(P, "VDD", mirrors)], [Group(P, "VDD", cascodes)], switches_p, switches_n],
                  direct=direct, ends=ends, column_order=columns)
 plan.place()
@@ -81,7 +82,9 @@ TIE = 0.63  # half the TopMetal1 landing of a TopVia1
 BUS_CLEAR = 4.0  # A buses well clear of the B plates
 
 layout = block.layout
-x_tie_left = 4.0
+# the array sits just left of the ramp columns, to keep the TopMetal1 buses short
+width = 2 * (TIE + 1.5 + DUMMY + GAP) + 4 * UNIT + 3 * GAP
+x_tie_left = min(plan.columns.values()) - 4.0 - width
 x_dummy_left = x_tie_left + TIE + 1.5
 x_units = [x_dummy_left + DUMMY + GAP + k * (UNIT + GAP) for k in range(4)]
 x_dummy_right = x_units[-1] + UNIT + GAP
