@@ -24,10 +24,8 @@ XTPA GA MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
 XPUA GA MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP A CAPACITOR AND RESET
-XCAPA0 RAMPA VSS cap_cmim w=12.97u l=12.97u  ; four units of a common-centroid array, 1.02 pF in all
-XCAPA1 RAMPA VSS cap_cmim w=12.97u l=12.97u
-XCAPA2 RAMPA VSS cap_cmim w=12.97u l=12.97u
-XCAPA3 RAMPA VSS cap_cmim w=12.97u l=12.97u
+XCAPA0 RAMPA VSS cap_cmim w=18.37u l=18.37u  ; two units of a common-centroid array, 1.02 pF in all
+XCAPA1 RAMPA VSS cap_cmim w=18.37u l=18.37u
 XRSA RAMPA RSTA VSS VSS sg13_lv_nmos w=1.4u l=0.13u  ; start within 2 mV, leakage about 1.4 nA at fast_hot
 
 * RAMP B MIRROR OUTPUT
@@ -54,9 +52,7 @@ XTPB GB MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
 XPUB GB MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP B CAPACITOR AND RESET
-XCAPB0 RAMPB VSS cap_cmim w=12.97u l=12.97u  ; four units of a common-centroid array, 1.02 pF in all
-XCAPB1 RAMPB VSS cap_cmim w=12.97u l=12.97u
-XCAPB2 RAMPB VSS cap_cmim w=12.97u l=12.97u
-XCAPB3 RAMPB VSS cap_cmim w=12.97u l=12.97u
+XCAPB0 RAMPB VSS cap_cmim w=18.37u l=18.37u  ; two units of a common-centroid array, 1.02 pF in all
+XCAPB1 RAMPB VSS cap_cmim w=18.37u l=18.37u
 XRSB RAMPB RSTB VSS VSS sg13_lv_nmos w=1.4u l=0.13u  ; start within 2 mV, leakage about 1.4 nA at fast_hot
 .ends vc_timing

@@ -68,11 +68,12 @@ plan.place()
 plan.wire(labels=PORTS)
 
 # CAPACITOR ARRAY
-# Each 1 pF ramp capacitor is four units, placed as ABBA over BAAB, with a narrow dummy at each
-# end of each row. A top plates join on TopMetal1 buses above and below the array, B top
+# Each 1 pF ramp capacitor is two units, placed as AB over BA, with a narrow dummy at each end
+# of each row. Two large units rather than four small ones halve the plate edge, which Magic
+# extracts as wiring on the ramp. A top plates join on TopMetal1 buses above and below the array, B top
 # plates on one bus between the rows, and both run straight to their columns. Every bottom
 # plate is VSS on Metal5.
-UNIT = 12.97  # four units give the 26 um square's area and perimeter capacitance
+UNIT = 18.37  # two units give the 26 um square's area and perimeter capacitance
 DUMMY = 4.0
 GAP = 2.0
 ROW_GAP = 10.0  # B bus well clear of the A plates on both sides
@@ -83,10 +84,11 @@ BUS_CLEAR = 4.0  # A buses well clear of the B plates
 
 layout = block.layout
 # the array sits just left of the ramp columns, to keep the TopMetal1 buses short
-width = 2 * (TIE + 1.5 + DUMMY + GAP) + 4 * UNIT + 3 * GAP
+PATTERNS = ("AB", "BA")
+width = 2 * (TIE + 1.5 + DUMMY + GAP) + 2 * UNIT + GAP
 x_tie_left = min(plan.columns.values()) - 4.0 - width
 x_dummy_left = x_tie_left + TIE + 1.5
-x_units = [x_dummy_left + DUMMY + GAP + k * (UNIT + GAP) for k in range(4)]
+x_units = [x_dummy_left + DUMMY + GAP + k * (UNIT + GAP) for k in range(2)]
 x_dummy_right = x_units[-1] + UNIT + GAP
 x_tie_right = x_dummy_right + DUMMY + 1.5 + TIE
 
@@ -96,7 +98,7 @@ y_mid_bus = y_row_top - ROW_GAP / 2
 y_row_bottom = y_row_top - ROW_GAP - UNIT
 y_bottom_bus = y_row_bottom - BUS_CLEAR - BUS / 2
 
-rows = [(y_row_top, "ABBA", +1), (y_row_bottom, "BAAB", -1)]
+rows = [(y_row_top, PATTERNS[0], +1), (y_row_bottom, PATTERNS[1], -1)]
 for y_row, pattern, a_direction in rows:
     centre = y_row + UNIT / 2
     for k, side in enumerate(pattern):
