@@ -85,3 +85,39 @@ Whole circuit
   (osc from 34 to 23 us, drift runs from 27 to 15 us, mode changes merged into two long runs),
   which is as far as the 20 us settling rows allow. Fewer transistors in vc_tff and vc_comp,
   and a start-up that settles in a few microseconds, are the next steps.
+
+Layout (vc_comp, vc_timing)
+---------------------------
+
+Figures in this section are from ``signoff sim`` at tt, on the extracted layout (capacitance
+only) unless the schematic is named. The delay and ramp figures come from the block benches
+``benches/vc_comp_delay.sp`` and ``benches/vc_timing_ramp.sp``.
+
+- **Every source and drain of vc_comp shorted to VDD in the first LVS.** The kit's MOS PCell
+  draws two Metal1 boxes over each contact column, so each strip was listed twice and the
+  source and drain of a one-finger device landed on the same strip. Fix: strips are taken once
+  by position, and a device whose strip count is not ng + 1 stops the script.
+- **Gate contacts outside the poly bar (Cnt.g) on the two-finger 0.13 um switches.** The bar
+  ran from the first gate's left edge, while the contact sat on that gate's centre. Fix: the bar
+  always spans the contact with its enclosure.
+- **Minimum-area misses (M2.d, M3.d)** on a column with a single junction and on a track whose
+  only terminal sat on its column. Fix: both get a minimum length.
+- **RAMPA carried 68 fF of wiring, 24 fF of it to RAMPB,** in the first vc_timing extraction.
+  The two ramp tracks were neighbours along the 95 um mirror row, and their columns were
+  adjacent. Fix: the ramp tracks sit at opposite ends of each channel with two empty tracks
+  beside them, the VSS column runs between the ramp columns, and the A and B buses keep 4 to
+  5 um from the other ramp's plates. Two 18.37 um units a ramp, in place of four 12.97 um ones,
+  cut the plate edge. The ramps now carry 39 fF (A) and 36 fF (B), 4.2 fF of it between them,
+  most of that in the capacitor array.
+- **Comparator delay of 9.7 ns against 5.6 ns on the schematic** (vc_comp bench, performance
+  mode, with an early bias). Every net ran on a track to a column at the right edge, so X, Y
+  and Z carried 60 to 70 fF each. Fix: each signal net is joined by a Metal4 column placed
+  among its own devices, and the rows follow the signal path (tails, quad, load and second
+  stage, second-stage load). X, Y and Z now carry 26 to 28 fF and the delay is 7.3 ns against
+  6.0 ns on the schematic.
+- **The whole circuit runs 4.8 % slow on the extracted core.** ``osc_mc`` at tt (nominal
+  sample) gives 2.938 MHz with vc_comp and vc_timing extracted, against 3.085 MHz with both as
+  schematics, 0.7 % above the specification's lower limit. The ramp capacitance grows by
+  about 3.1 % (ramp bench, 1.122 pF against 1.088 pF), RAMPA gains 7.5 fF more in vc_comp, and
+  the comparator delay grows by about 1.3 ns. The rppd resistor that sets Iref in vc_bias was
+  centred on the schematic's ramp capacitance and has to be centred again on the extracted one.
