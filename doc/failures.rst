@@ -113,8 +113,8 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   mode, with an early bias). Every net ran on a track to a column at the right edge, so X, Y
   and Z carried 60 to 70 fF each. Fix: each signal net is joined by a Metal4 column placed
   among its own devices, and the rows follow the signal path (tails, quad, load and second
-  stage, second-stage load). X, Y and Z now carry 26 to 28 fF and the delay is 7.3 ns against
-  6.0 ns on the schematic.
+  stage, second-stage load), and X and Y keep an empty track from their neighbours. X, Y and Z
+  now carry 24 to 27 fF and the delay is 7.3 ns against 6.0 ns on the schematic.
 - **The whole circuit runs 4.8 % slow on the extracted core.** ``osc_mc`` at tt (nominal
   sample) gives 2.938 MHz with vc_comp and vc_timing extracted, against 3.085 MHz with both as
   schematics, 0.7 % above the specification's lower limit. The ramp capacitance grows by

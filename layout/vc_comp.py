@@ -122,8 +122,8 @@ rows = [logic_p, tails, quad_top, quad_bottom, stage_n, loads, logic_n]
 ends = {
     2: (["RAMPA", "SA"], ["SB", "RAMPB"]),
     3: (["RAMPA", "SA", "Y"], ["X", "SB", "RAMPB"]),
-    4: (["Y", "SA", "SB"], ["VSS", "X"]),
-    5: (["Y"], ["VSS", "X"]),
+    4: (["Y", None, "SA", "SB"], ["VSS", None, "X"]),
+    5: (["Y", None], ["VSS", None, "X"]),
 }
 
 # Every net but the supplies is joined by a Metal4 column among its own devices, which keeps
