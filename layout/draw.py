@@ -145,13 +145,6 @@ class Mos:
         return self.x + self.width
 
 
-def nwell_cover(block, x1, y1, x2, y2):
-    block.box("NWell", x1, y1, x2, y2)
-
-
-def psd_cover(block, x1, y1, x2, y2):
-    block.box("pSD", x1, y1, x2, y2)
-
 
 # ROWS AND CHANNELS
 # Rows are placed from the top down. Gates and taps rise on Metal4 into the channel above their

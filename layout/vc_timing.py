@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import PAD, WIRE, Block, Device, Floorplan, Group  # noqa: E402
+from draw import Block, Device, Floorplan, Group  # noqa: E402
 
 N, P = "nmos", "pmos"
 PORTS = ["VDD", "VSS", "VBP", "VBPC", "MODEI", "MODEIB", "RSTA", "RSTB", "RAMPA", "RAMPB"]
@@ -78,11 +78,9 @@ DUMMY = 4.0
 GAP = 2.0
 ROW_GAP = 10.0  # B bus well clear of the A plates on both sides
 BUS = 2.0
-TM1_SPACE = 1.64
 TIE = 0.63  # half the TopMetal1 landing of a TopVia1
 BUS_CLEAR = 4.0  # A buses well clear of the B plates
 
-layout = block.layout
 # the array sits just left of the ramp columns, to keep the TopMetal1 buses short
 PATTERNS = ("AB", "BA")
 width = 2 * (TIE + 1.5 + DUMMY + GAP) + 2 * UNIT + GAP
