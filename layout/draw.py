@@ -149,8 +149,8 @@ class Mos:
 # ROWS AND CHANNELS
 # Rows are placed from the top down. Gates and taps rise on Metal4 into the channel above their
 # row, source and drain strips drop on Metal2 into the channel below. Each channel gives every
-# net that enters it one Metal3 track, and a net that enters several channels is joined by a
-# Metal2 column on the right.
+# net that enters it one Metal3 track. A net that enters several channels is joined by a
+# Metal2 column on the right, or by a Metal4 column placed among its own devices.
 
 GROUP_GAP = 3.0  # keeps wells of different nets 1.8 um apart
 DEVICE_GAP = 0.6
@@ -174,7 +174,7 @@ class Group:
         self.kind = kind
         self.well = well
         self.devices = devices
-        self.shift = shift  # extra space before the group, to line up columns of rows
+        self.shift = shift  # extra space before the group
 
 
 class Floorplan:
