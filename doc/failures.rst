@@ -115,8 +115,8 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   among its own devices, and the rows follow the signal path (tails, quad, load and second
   stage, second-stage load), and X and Y keep an empty track from their neighbours. X, Y and Z
   now carry 24 to 27 fF and the delay is 7.3 ns against 6.0 ns on the schematic.
-- **The whole circuit runs 4.8 % slow on the extracted core.** ``osc_mc`` at tt (nominal
-  sample) gives 2.938 MHz with vc_comp and vc_timing extracted, against 3.085 MHz with both as
+- **The whole circuit runs 4.7 % slow on the extracted core.** ``osc_mc`` at tt (nominal
+  sample) gives 2.939 MHz with vc_comp and vc_timing extracted, against 3.084 MHz with both as
   schematics, 0.7 % above the specification's lower limit. The ramp capacitance grows by
   about 3.1 % (ramp bench, 1.122 pF against 1.088 pF), RAMPA gains 7.5 fF more in vc_comp, and
   the comparator delay grows by about 1.3 ns. The rppd resistor that sets Iref in vc_bias was
