@@ -8,8 +8,8 @@ from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, freq
                        mean_current, min_pulse, periods, read_wrdata, settling)
 
 # WINDOWS AFTER EACH EVENT
-SETTLE_AFTER_EN = 6e-6          # osc: performance mode measured from here to the mode change
-SETTLE_AFTER_MODE = 5e-6        # osc: voice-detect mode measured from here to the end
+SETTLE_AFTER_EN = 5e-6          # osc: performance mode measured from here to the mode change
+SETTLE_AFTER_MODE = 3e-6        # osc: voice-detect mode measured from here to the end
 DRIFT_SETTLE_AFTER_EN = 5e-6    # drift, osc_mc
 DRIFT_SETTLE_AFTER_MODE = 3e-6
 DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole periods
