@@ -36,8 +36,8 @@ XTMN q ph1 master VSS sg13_lv_nmos w=0.3u l=0.13u
 XTMP q ph1b master VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIN master_out master VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMIP master_out master VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMKN master master_out VSS VSS sg13_lv_nmos w=0.3u l=1u ; keeper
-XMKP master master_out VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMKN master master_out VSS VSS sg13_lv_nmos w=0.3u l=4u ; keeper
+XMKP master master_out VDD VDD sg13_lv_pmos w=0.3u l=4u
 
 * TOGGLE SLAVE
 * Transparent on ph2. The NAND with holdb clears q at once in hold.
@@ -47,8 +47,8 @@ XQN1 qb slave qn VSS sg13_lv_nmos w=0.6u l=0.13u
 XQN2 qn holdb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XQP1 qb slave VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XQP2 qb holdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSKN slave qb VSS VSS sg13_lv_nmos w=0.3u l=1u ; keeper
-XSKP slave qb VDD VDD sg13_lv_pmos w=0.3u l=1u
+XSKN slave qb VSS VSS sg13_lv_nmos w=0.3u l=4u ; keeper
+XSKP slave qb VDD VDD sg13_lv_pmos w=0.3u l=4u
 XQIN q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XQIP q qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
@@ -118,8 +118,8 @@ XRHN MODE HOLD mode_master VSS sg13_lv_nmos w=0.3u l=0.13u
 XRHP MODE holdb mode_master VDD sg13_lv_pmos w=0.3u l=0.13u
 XRMIN mode_master_out mode_master VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XRMIP mode_master_out mode_master VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRMKN mode_master mode_master_out VSS VSS sg13_lv_nmos w=0.3u l=1u ; keeper
-XRMKP mode_master mode_master_out VDD VDD sg13_lv_pmos w=0.3u l=1u
+XRMKN mode_master mode_master_out VSS VSS sg13_lv_nmos w=0.3u l=4u ; keeper
+XRMKP mode_master mode_master_out VDD VDD sg13_lv_pmos w=0.3u l=4u
 
 * MODE SLAVE AND DRIVERS
 * Transparent on ph1, so MODEI moves on OUT's fall. The drivers are 1 um and 2 um for the
@@ -128,8 +128,8 @@ XRSN mode_master_out ph1 mode_slave VSS sg13_lv_nmos w=0.3u l=0.13u
 XRSP mode_master_out ph1b mode_slave VDD sg13_lv_pmos w=0.3u l=0.13u
 XMDN MODEI mode_slave VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMDP MODEI mode_slave VDD VDD sg13_lv_pmos w=2u l=0.13u
-XRSKN mode_slave MODEI VSS VSS sg13_lv_nmos w=0.3u l=1u ; keeper
-XRSKP mode_slave MODEI VDD VDD sg13_lv_pmos w=0.3u l=1u
+XRSKN mode_slave MODEI VSS VSS sg13_lv_nmos w=0.3u l=4u ; keeper
+XRSKP mode_slave MODEI VDD VDD sg13_lv_pmos w=0.3u l=4u
 XMBN MODEIB MODEI VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMBP MODEIB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u
 
