@@ -37,10 +37,11 @@ tran 1n 15u 0 1n
 wrdata drift_1v10_85c.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 
+* 0.5 ns maximum step, because at 1 ns ngspice stopped at the first comparator trip at slow_cold
 alterparam vdd = 1.3
 reset
 option temp = -20
-tran 1n 15u 0 1n
+tran 1n 15u 0 0.5n
 wrdata drift_1v30_-20c.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 

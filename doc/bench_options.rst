@@ -2,21 +2,159 @@ Simulation settings
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
-table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns.
+table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The one exception is the
+1.3 V, -20 C point of ``drift``, which runs with a maximum step of 0.5 ns (see below).
 
-- Without ``chgtol=1e-16``, ngspice stopped with "timestep too small" at node VDD in several
-  whole-circuit runs, always at a fast edge: the bias sense's snap, the release of hold, or the
-  comparator's first trip. Any small change of the numerics moved the failure elsewhere.
-  Tightening the charge tolerance keeps the step small through those edges. It was not enough
-  alone: the bias sense's snap still passed in steps of the full 1 ns and left a state from which
-  no smaller step converged. ``trtol=5`` (against the default 7) closes that, at little cost;
-  ``trtol=3`` did as well but doubled the run time.
+- ``chgtol=1e-16`` and ``trtol=5`` keep the step short through fast edges. Without them
+  ngspice stops with "timestep too small" at node VDD (see below).
 - Without ``rshunt``, the operating point at slow_cold failed with NaN in every node. Nodes that
   are held only by leakage (off switches at -20 C) leave the matrix nearly singular. The shunt of
   1 Tohm on every node adds at most 1.3 pA to any node, which is below every current that a
   figure depends on (the smallest is the 13 nA sense load in vc_bias).
-- ``reltol=1e-3`` is used, not ``1e-4``, because it halves the run time. The two have not yet been
-  compared on the frequency figures.
 
-The four failing decks that set these options (an osc_mc sample, osc at slow_cold, and two
-typical osc runs with earlier cells) all run with them.
+All figures below are from the schematic at tt, with the cells of this branch unless the row
+says otherwise. CPU times are user time of one ngspice run on one thread.
+
+Where the steps go
+------------------
+
+With the first vc_tff (113 devices), ``osc_mc`` (7.5 us) took 19,133 accepted and 5,985 rejected
+steps and 215 s. Of the accepted steps, 6,858 sat at the 1 ns maximum and 9,136 were shorter than
+30 ps, which together covered only 94 ns of the run. The short steps came in clusters at every OUT
+edge, about 130 steps on each rise and 60 on each fall. In every cluster the fastest nodes were
+inside vc_tff (``ph1d``, ``ph2d``, ``mode_enable``, ``mfn``, about 30 V/ns) or the unloaded output
+of the testbench's clock-load buffer (``CLKL``, 45 V/ns).
+
+The present vc_tff (81 devices) takes the same run in 17,791 steps and 149 s. Between 1.0 and
+2.5 us of a run with 1 um keepers, 1,593 of 3,647 steps were shorter than 30 ps. The fastest node
+at each of them was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Short steps
+     - Nodes
+   * - vc_tff
+     - 1,130
+     - ``clock``, ``ph1``, ``ph1b``, ``ph2b``, ``master_out``, ``qb``, SELA, RSTA, RSTB
+   * - vc_comp
+     - 385
+     - ``NB``, ``TA0``, ``TA1``, ``TB0``, ``TB1``, ``BEN``, ``SELAB`` (tail switches and their gates)
+   * - testbench
+     - 74
+     - ``CLKL``, the clock-load buffer's unloaded output
+
+Relaxed settings that stop
+--------------------------
+
+Each of these runs of ``osc_mc`` stopped with "timestep too small" at node VDD. "Present" is the
+81-device vc_tff with 1 um keepers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - vc_tff
+     - Stop
+     - Event
+   * - default ``chgtol``, ``trtol=5``, 1 ns
+     - first
+     - 1.06 us
+     - comparator trip, OUT starting to rise
+   * - default ``chgtol``, ``itl4=50``, 1 ns
+     - first
+     - 1.06 us
+     - the same step and iteration count, so the iteration limit is not the cause
+   * - ``chgtol=1e-16``, 10 ns
+     - first
+     - 0.45 us
+     - first comparator trip
+   * - default ``chgtol`` and ``trtol``, 1 ns
+     - present
+     - 0.56 us
+     - first comparator trips
+   * - default ``chgtol`` and ``trtol``, 5 ns
+     - present
+     - 0.45 us
+     - first comparator trip
+   * - ``chgtol=1e-15``, ``trtol=7``, 1 ns
+     - present
+     - 0.73 us
+     - comparator trip
+   * - ``chgtol=1e-16``, ``trtol=5``, 5 ns
+     - present
+     - 0.36 us
+     - bias sense's snap (SEN in vc_bias)
+
+Every stop comes in the step in which OUT or SEN starts to switch while the step is at its
+maximum. Once that Newton iteration fails, no shorter step converges either. The tight charge
+tolerance works because it shortens the step before such an edge.
+
+Comparison against reltol=1e-4
+------------------------------
+
+Each setting was run on ``osc`` (23 us, both modes) at tt with the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Accepted steps
+     - f_hi (MHz)
+     - f_lo (MHz)
+     - Duty hi, lo (%)
+     - Against reltol=1e-4
+   * - ``reltol=1e-4``, ``trtol=5``, 1 ns
+     - 589
+     - 65,975
+     - 3.06355
+     - 0.772440
+     - 49.958, 49.987
+     - reference
+   * - ``reltol=1e-3``, ``trtol=5``, 1 ns (in use)
+     - 326
+     - 40,751
+     - 3.06405
+     - 0.772469
+     - 49.957, 49.987
+     - f_hi +0.016 %, f_lo +0.004 %, duty within 0.001 points
+   * - ``reltol=1e-3``, ``trtol=7``, 1 ns
+     - 305
+     - 37,941
+     - 3.06416
+     - 0.772479
+     - 49.957, 49.987
+     - f_hi +0.020 %, f_lo +0.005 %, duty within 0.001 points
+
+``trtol=7`` would save 6 % and moves no figure, but ``trtol=5`` already fails at one drift point
+at slow_cold, so it stays. The first vc_tff ran ``osc_mc`` in 215 s (f = 3.07419 MHz) and the
+present one in 149 s (f = 3.07023 MHz) with the settings in use. The 0.13 % lower frequency is the
+present flip-flop's longer delay from OUT to the resets, about 0.25 ns a half period.
+
+Drift at slow_cold
+------------------
+
+With the settings in use, the 1.3 V, -20 C point of ``drift`` stopped at slow_cold at the first
+comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it ran to its end
+(15 us) both ways below, and the two agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - f_hi (MHz)
+     - f_lo (MHz)
+   * - ``trtol=5``, 0.5 ns
+     - 327
+     - 2.58003
+     - 0.647565
+   * - ``trtol=3``, 1 ns
+     - 276
+     - 2.58034
+     - 0.647569
+
+The deck gives that point alone a maximum step of 0.5 ns, because ``trtol`` sits in the
+``[spice]`` table and would slow every run.

@@ -61,6 +61,16 @@ Flip-flop (vc_tff)
 - **Schmitt triggers on OUT and on the watchdog ramp stopped ngspice** with a too small timestep
   when they snapped. Fix: plain long-channel inverters, and a second RC timer in place of the
   watchdog's hysteresis.
+- **Each OUT edge cost the whole-circuit transient about 100 steps of a few ps.** At tt the
+  phase generator's delay chains, the clocked feedback inverters and the mode register's own
+  enable gate switched one after another at about 30 V/ns on every OUT edge, and ngspice took
+  about ten steps for each. Fix: cross-coupled NOR phases without delay chains, long keepers in
+  place of clocked feedback, a second transmission gate that opens the mode master in hold, SELA
+  and CLK taken from qb and RSTA, and a hold timer driven by HOLD that empties the watchdog ramp
+  through one NMOS. The cell went from 113 to 81 devices.
+- **With 1 um keepers the flip-flop never toggled at slow_cold.** The slave's transmission gate,
+  with little overdrive at 1.1 V and -20 C, held the slave node at 0.37 V against the keeper.
+  Fix: 4 um keepers. The slave then passes 0.8 V within 0.3 ns of ph2.
 
 Whole circuit
 -------------
@@ -85,3 +95,20 @@ Whole circuit
   (osc from 34 to 23 us, drift runs from 27 to 15 us, mode changes merged into two long runs),
   which is as far as the 20 us settling rows allow. Fewer transistors in vc_tff and vc_comp,
   and a start-up that settles in a few microseconds, are the next steps.
+- **Pulses of 40.4 % of the performance period after each change to performance mode**
+  (``modechg`` at fast_hot, row ``mode_min_pulse``). The shortest pulse is the first half period
+  after MODEI rises, in every change from voice-detect to performance mode, and the next four run
+  41, 43, 46 and 49 %. Disables gave nothing shorter than 50 %. When MODEI rises, the six
+  performance cascodes of each ramp have their gate GA (GB) tied from VDD to VBPC at once. Their
+  mirror units leave triode at zero drain voltage, and their channel charge pulls VBP down by
+  26 mV, while the charge on GA lifts VBPC by 63 mV. The charging current runs about 24 % high in
+  the first half period and recovers with the bias loop over about 0.6 us. With a 4 Mohm rhigh
+  between each mode transmission gate and GA (GB) in a scratch copy of vc_timing, the shortest
+  pulse at the same change was 46.5 %. The fix belongs in vc_timing and is not applied here.
+- **Relaxed step control stops at regenerative edges.** Without ``chgtol=1e-16``, or with a
+  maximum step of 5 or 10 ns, osc_mc at tt stopped with "timestep too small" at node VDD at the
+  first comparator trips (0.45 to 1.06 us) or at the bias sense's snap (0.36 us), with either
+  flip-flop. Every stop came in the step in which OUT or SEN starts to switch while the step is
+  at its maximum. The ``drift`` point at 1.3 V and -20 C at slow_cold stopped the same way at the
+  first comparator trip with the present vc_tff (0.32 us after EN) and at a later one with the
+  first (0.88 us).
