@@ -19,15 +19,50 @@ Where the steps go
 ------------------
 
 With the first vc_tff (113 devices), ``osc_mc`` (7.5 us) took 19,133 accepted and 5,985 rejected
-steps and 215 s. Of the accepted steps, 6,858 sat at the 1 ns maximum and 9,136 were shorter than
+steps. Of the accepted steps, 6,858 sat at the 1 ns maximum and 9,136 were shorter than
 30 ps, which together covered only 94 ns of the run. The short steps came in clusters at every OUT
 edge, about 130 steps on each rise and 60 on each fall. In every cluster the fastest nodes were
 inside vc_tff (``ph1d``, ``ph2d``, ``mode_enable``, ``mfn``, about 30 V/ns) or the unloaded output
 of the testbench's clock-load buffer (``CLKL``, 45 V/ns).
 
-The present vc_tff (81 devices) takes the same run in 17,791 steps and 149 s. Between 1.0 and
-2.5 us of a run with 1 um keepers, 1,593 of 3,647 steps were shorter than 30 ps. The fastest node
-at each of them was:
+The two flip-flops were then run side by side on ``osc_mc``, so that the machine's load was the
+same for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vc_tff
+     - CPU (s)
+     - Newton iterations
+     - Accepted steps
+     - Rejected steps
+     - f (MHz)
+   * - first, 113 devices
+     - 260
+     - 77,018
+     - 19,133
+     - 5,985
+     - 3.07419
+   * - present, 81 devices
+     - 217
+     - 69,240
+     - 17,791
+     - 5,252
+     - 3.07022
+   * - NAND phase generator, 79 devices (not kept)
+     - 221
+     - 70,200
+     - 17,931
+     - 5,339
+     - 3.07021
+
+The present flip-flop's delay from OUT to the resets is about 0.25 ns longer, which lowers f by
+0.13 %. Replacing the clock inverter and the ph1 NOR by a NAND saved two devices but cost steps,
+so it was not kept. CPU times of one run vary by up to a third with the load on the machine, so
+only runs made side by side are compared.
+
+Between 1.0 and 2.5 us of the present flip-flop's run, 1,560 of 3,666 steps were shorter than
+30 ps. The fastest node at each of them was:
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +71,15 @@ at each of them was:
      - Short steps
      - Nodes
    * - vc_tff
-     - 1,130
-     - ``clock``, ``ph1``, ``ph1b``, ``ph2b``, ``master_out``, ``qb``, SELA, RSTA, RSTB
+     - 1,097
+     - ``clock``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``master``, ``master_out``, ``slave``,
+       ``qb``, SELA, RSTA, RSTB
    * - vc_comp
-     - 385
+     - 389
      - ``NB``, ``TA0``, ``TA1``, ``TB0``, ``TB1``, ``BEN``, ``SELAB`` (tail switches and their gates)
    * - testbench
      - 74
-     - ``CLKL``, the clock-load buffer's unloaded output
+     - ``CLKL`` and the first node of the clock-load buffer, whose output has no load
 
 Relaxed settings that stop
 --------------------------
@@ -129,9 +165,7 @@ Each setting was run on ``osc`` (23 us, both modes) at tt with the present cells
      - f_hi +0.020 %, f_lo +0.005 %, duty within 0.001 points
 
 ``trtol=7`` would save 6 % and moves no figure, but ``trtol=5`` already fails at one drift point
-at slow_cold, so it stays. The first vc_tff ran ``osc_mc`` in 215 s (f = 3.07419 MHz) and the
-present one in 149 s (f = 3.07023 MHz) with the settings in use. The 0.13 % lower frequency is the
-present flip-flop's longer delay from OUT to the resets, about 0.25 ns a half period.
+at slow_cold, so it stays.
 
 Drift at slow_cold
 ------------------
@@ -158,3 +192,5 @@ comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it
 
 The deck gives that point alone a maximum step of 0.5 ns, because ``trtol`` sits in the
 ``[spice]`` table and would slow every run.
+The whole ``drift`` bench at slow_cold then ran to its end in 1,578 s and gave
+``drift_hi`` = 1.47 % and ``drift_lo`` = 1.19 % (limit 3 %).

@@ -61,7 +61,7 @@ Flip-flop (vc_tff)
 - **Schmitt triggers on OUT and on the watchdog ramp stopped ngspice** with a too small timestep
   when they snapped. Fix: plain long-channel inverters, and a second RC timer in place of the
   watchdog's hysteresis.
-- **Each OUT edge cost the whole-circuit transient about 100 steps of a few ps.** At tt the
+- **Each OUT edge cost the whole-circuit transient 60 to 130 steps of a few ps.** At tt the
   phase generator's delay chains, the clocked feedback inverters and the mode register's own
   enable gate switched one after another at about 30 V/ns on every OUT edge, and ngspice took
   about ten steps for each. Fix: cross-coupled NOR phases without delay chains, long keepers in
@@ -111,4 +111,5 @@ Whole circuit
   flip-flop. Every stop came in the step in which OUT or SEN starts to switch while the step is
   at its maximum. The ``drift`` point at 1.3 V and -20 C at slow_cold stopped the same way at the
   first comparator trip with the present vc_tff (0.32 us after EN) and at a later one with the
-  first (0.88 us).
+  first (0.88 us). Fix: that point alone runs with a 0.5 ns maximum step, and ``drift`` at
+  slow_cold then gave 1.47 % (performance) and 1.19 % (voice-detect).
