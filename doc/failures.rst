@@ -68,9 +68,9 @@ Flip-flop (vc_tff)
   place of clocked feedback, a second transmission gate that opens the mode master in hold, SELA
   and CLK taken from qb and RSTA, and a hold timer driven by HOLD that empties the watchdog ramp
   through one NMOS. The cell went from 113 to 81 devices.
-- **With 1 um keepers the flip-flop never toggled at slow_cold.** The slave's transmission gate,
-  with little overdrive at 1.1 V and -20 C, held the slave node at 0.37 V against the keeper.
-  Fix: 4 um keepers. The slave then passes 0.8 V within 0.3 ns of ph2.
+- **With 1 um keepers the flip-flop never toggled at slow_cold.** The slave's transmission gate
+  has little overdrive at 1.1 V and -20 C, and the keeper held the slave node at 0.37 V against
+  it. Fix: 4 um keepers. The slave then passes 0.8 V within 0.3 ns of ph2.
 
 Whole circuit
 -------------
