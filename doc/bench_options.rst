@@ -2,8 +2,9 @@ Simulation settings
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
-table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The one exception is the
-1.3 V, -20 C point of ``drift``, which runs with a maximum step of 0.5 ns (see below).
+table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions are the
+1.3 V, -20 C point of ``drift``, which runs with a maximum step of 0.5 ns (see below), and the
+``tff`` bench, which sets ``trtol=1`` itself.
 
 - ``chgtol=1e-16`` and ``trtol=5`` keep the step short through fast edges. Without them
   ngspice stops with "timestep too small" at node VDD (see below).
@@ -124,8 +125,9 @@ Each of these runs of ``osc_mc`` stopped with "timestep too small" at node VDD. 
      - bias sense's snap (SEN in vc_bias)
 
 Every stop comes in the step in which OUT or SEN starts to switch while the step is at its
-maximum. Once that Newton iteration fails, no shorter step converges either. The tight charge
-tolerance works because it shortens the step before such an edge.
+maximum. After that Newton iteration failed, ngspice cut the step down to about 1e-21 s without
+converging again. The tight charge tolerance avoids this by shortening the step before such an
+edge.
 
 Comparison against reltol=1e-4
 ------------------------------
@@ -172,7 +174,7 @@ Drift at slow_cold
 
 With the settings in use, the 1.3 V, -20 C point of ``drift`` stopped at slow_cold at the first
 comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it ran to its end
-(15 us) both ways below, and the two agree.
+(15 us) both ways below, and the two agree within 0.012 %.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +193,5 @@ comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it
      - 0.647569
 
 The deck gives that point alone a maximum step of 0.5 ns, because ``trtol`` sits in the
-``[spice]`` table and would slow every run.
-The whole ``drift`` bench at slow_cold then ran to its end in 1,578 s and gave
-``drift_hi`` = 1.47 % and ``drift_lo`` = 1.19 % (limit 3 %).
+``[spice]`` table and would slow every run. The whole ``drift`` bench at slow_cold then ran to
+its end in 1,578 s and gave ``drift_hi`` = 1.47 % and ``drift_lo`` = 1.19 % (limit 3 %).
