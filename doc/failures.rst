@@ -102,9 +102,11 @@ Whole circuit
   performance cascodes of each ramp have their gate GA (GB) tied from VDD to VBPC at once. Their
   mirror units leave triode at zero drain voltage, and their channel charge pulls VBP down by
   26 mV, while the charge on GA lifts VBPC by 63 mV. The charging current runs about 24 % high in
-  the first half period and recovers with the bias loop over about 0.6 us. With a 4 Mohm rhigh
-  between each mode transmission gate and GA (GB) in a scratch copy of vc_timing, the shortest
-  pulse at the same change was 46.5 %. The fix belongs in vc_timing and is not applied here.
+  the first half period and recovers with the bias loop over about 0.6 us. With an rhigh of
+  about 4.3 Mohm (w=0.5u l=100u b=14) between each mode transmission gate and GA (GB) in a
+  scratch copy of vc_timing, the whole ``modechg`` bench at fast_hot gave 46.5 % and a settling of
+  0.0007 %. The first half period after the change then runs long (134 %), and the dip that
+  remains is about 15 mV on VBP. The fix belongs in vc_timing and is not applied here.
 - **Relaxed step control stops at regenerative edges.** Without ``chgtol=1e-16``, or with a
   maximum step of 5 or 10 ns, osc_mc at tt stopped with "timestep too small" at node VDD at the
   first comparator trips (0.45 to 1.06 us) or at the bias sense's snap (0.36 us), with either
