@@ -31,7 +31,7 @@ Cw_ph2b ph2b VSS 3f ; wire load
 
 * TOGGLE MASTER
 * Transparent on ph1. The keepers here and in the other latches are 4 um long inverters that
-* every transmission gate overwrites, which also gives each write a slope of a few hundred ps.
+* every transmission gate overwrites, down to slow_cold.
 XTMN q ph1 master VSS sg13_lv_nmos w=0.3u l=0.13u
 XTMP q ph1b master VDD sg13_lv_pmos w=0.3u l=0.13u
 XMIN master_out master VSS VSS sg13_lv_nmos w=0.3u l=0.13u
