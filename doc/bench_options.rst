@@ -2,21 +2,196 @@ Simulation settings
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
-table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns.
+table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions are the
+1.3 V, -20 C point of ``drift``, which runs with a maximum step of 0.5 ns (see below), and the
+``tff`` bench, which sets ``trtol=1`` itself.
 
-- Without ``chgtol=1e-16``, ngspice stopped with "timestep too small" at node VDD in several
-  whole-circuit runs, always at a fast edge: the bias sense's snap, the release of hold, or the
-  comparator's first trip. Any small change of the numerics moved the failure elsewhere.
-  Tightening the charge tolerance keeps the step small through those edges. It was not enough
-  alone: the bias sense's snap still passed in steps of the full 1 ns and left a state from which
-  no smaller step converged. ``trtol=5`` (against the default 7) closes that, at little cost;
-  ``trtol=3`` did as well but doubled the run time.
+- ``chgtol=1e-16`` and ``trtol=5`` keep the step short through fast edges. Without them
+  ngspice stops with "timestep too small" at node VDD (see below).
 - Without ``rshunt``, the operating point at slow_cold failed with NaN in every node. Nodes that
   are held only by leakage (off switches at -20 C) leave the matrix nearly singular. The shunt of
   1 Tohm on every node adds at most 1.3 pA to any node, which is below every current that a
   figure depends on (the smallest is the 13 nA sense load in vc_bias).
-- ``reltol=1e-3`` is used, not ``1e-4``, because it halves the run time. The two have not yet been
-  compared on the frequency figures.
 
-The four failing decks that set these options (an osc_mc sample, osc at slow_cold, and two
-typical osc runs with earlier cells) all run with them.
+All figures below are from the schematic at tt, with the cells of this branch unless the row
+says otherwise. CPU times are user time of one ngspice run on one thread.
+
+Where the steps go
+------------------
+
+With the first vc_tff (113 devices), ``osc_mc`` (7.5 us) took 19,133 accepted and 5,985 rejected
+steps. Of the accepted steps, 6,858 sat at the 1 ns maximum and 9,136 were shorter than
+30 ps, which together covered only 94 ns of the run. The short steps came in clusters at every OUT
+edge, about 130 steps on each rise and 60 on each fall. In every cluster the fastest nodes were
+inside vc_tff (``ph1d``, ``ph2d``, ``mode_enable``, ``mfn``, about 30 V/ns) or the unloaded output
+of the testbench's clock-load buffer (``CLKL``, 45 V/ns).
+
+The two flip-flops were then run side by side on ``osc_mc``, so that the machine's load was the
+same for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vc_tff
+     - CPU (s)
+     - Newton iterations
+     - Accepted steps
+     - Rejected steps
+     - f (MHz)
+   * - first, 113 devices
+     - 260
+     - 77,018
+     - 19,133
+     - 5,985
+     - 3.07419
+   * - present, 81 devices
+     - 217
+     - 69,240
+     - 17,791
+     - 5,252
+     - 3.07022
+   * - NAND phase generator, 79 devices (not kept)
+     - 221
+     - 70,200
+     - 17,931
+     - 5,339
+     - 3.07021
+
+The present flip-flop's delay from OUT to the resets is about 0.25 ns longer, which lowers f by
+0.13 %. Replacing the clock inverter and the ph1 NOR by a NAND saved two devices but cost steps,
+so it was not kept. CPU times of one run vary by up to a third with the load on the machine, so
+only runs made side by side are compared.
+
+Between 1.0 and 2.5 us of the present flip-flop's run, 1,560 of 3,666 steps were shorter than
+30 ps. The fastest node at each of them was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Short steps
+     - Nodes
+   * - vc_tff
+     - 1,097
+     - ``clock``, ``ph1``, ``ph1b``, ``ph2``, ``ph2b``, ``master``, ``master_out``, ``slave``,
+       ``qb``, SELA, RSTA, RSTB
+   * - vc_comp
+     - 389
+     - ``NB``, ``TA0``, ``TA1``, ``TB0``, ``TB1``, ``BEN``, ``SELAB`` (tail switches and their gates)
+   * - testbench
+     - 74
+     - ``CLKL`` and the first node of the clock-load buffer, whose output has no load
+
+Relaxed settings that stop
+--------------------------
+
+Each of these runs of ``osc_mc`` stopped with "timestep too small" at node VDD. "Present" is the
+81-device vc_tff with 1 um keepers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - vc_tff
+     - Stop
+     - Event
+   * - default ``chgtol``, ``trtol=5``, 1 ns
+     - first
+     - 1.06 us
+     - comparator trip, OUT starting to rise
+   * - default ``chgtol``, ``itl4=50``, 1 ns
+     - first
+     - 1.06 us
+     - the same step and iteration count, so the iteration limit is not the cause
+   * - ``chgtol=1e-16``, 10 ns
+     - first
+     - 0.45 us
+     - first comparator trip
+   * - default ``chgtol`` and ``trtol``, 1 ns
+     - present
+     - 0.56 us
+     - first comparator trips
+   * - default ``chgtol`` and ``trtol``, 5 ns
+     - present
+     - 0.45 us
+     - first comparator trip
+   * - ``chgtol=1e-15``, ``trtol=7``, 1 ns
+     - present
+     - 0.73 us
+     - comparator trip
+   * - ``chgtol=1e-16``, ``trtol=5``, 5 ns
+     - present
+     - 0.36 us
+     - bias sense's snap (SEN in vc_bias)
+
+Every stop comes in the step in which OUT or SEN starts to switch while the step is at its
+maximum. After that Newton iteration failed, ngspice cut the step down to about 1e-21 s without
+converging again. The tight charge tolerance avoids this by shortening the step before such an
+edge.
+
+Comparison against reltol=1e-4
+------------------------------
+
+Each setting was run on ``osc`` (23 us, both modes) at tt with the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Accepted steps
+     - f_hi (MHz)
+     - f_lo (MHz)
+     - Duty hi, lo (%)
+     - Against reltol=1e-4
+   * - ``reltol=1e-4``, ``trtol=5``, 1 ns
+     - 589
+     - 65,975
+     - 3.06355
+     - 0.772440
+     - 49.958, 49.987
+     - reference
+   * - ``reltol=1e-3``, ``trtol=5``, 1 ns (in use)
+     - 326
+     - 40,751
+     - 3.06405
+     - 0.772469
+     - 49.957, 49.987
+     - f_hi +0.016 %, f_lo +0.004 %, duty within 0.001 points
+   * - ``reltol=1e-3``, ``trtol=7``, 1 ns
+     - 305
+     - 37,941
+     - 3.06416
+     - 0.772479
+     - 49.957, 49.987
+     - f_hi +0.020 %, f_lo +0.005 %, duty within 0.001 points
+
+``trtol=7`` would save 6 % and moves no figure, but ``trtol=5`` already fails at one drift point
+at slow_cold, so it stays.
+
+Drift at slow_cold
+------------------
+
+With the settings in use, the 1.3 V, -20 C point of ``drift`` stopped at slow_cold at the first
+comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it ran to its end
+(15 us) both ways below, and the two agree within 0.012 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - f_hi (MHz)
+     - f_lo (MHz)
+   * - ``trtol=5``, 0.5 ns
+     - 327
+     - 2.58003
+     - 0.647565
+   * - ``trtol=3``, 1 ns
+     - 276
+     - 2.58034
+     - 0.647569
+
+The deck gives that point alone a maximum step of 0.5 ns, because ``trtol`` sits in the
+``[spice]`` table and would slow every run. The whole ``drift`` bench at slow_cold then ran to
+its end in 1,578 s and gave ``drift_hi`` = 1.47 % and ``drift_lo`` = 1.19 % (limit 3 %).
