@@ -9,6 +9,7 @@ Cdecap VDD 0 100p
 XbufEN EN ENS VDDX 0 sg13g2_buf_1
 XbufMODE MODE MODES VDDX 0 sg13g2_buf_1
 XclkLoad CLKL CLK VDDX 0 sg13g2_buf_2
+Cclkl CLKL 0 20f  ; the clock tree behind the buffer
 Cclk CLK 0 50f
 
 Xdut VDD 0 EN MODE CLK vc_top
