@@ -41,7 +41,7 @@ destroy all
 alterparam vdd = 1.3
 reset
 option temp = -20
-tran 1n 15u 0 0.5n
+tran 1n 13.8u 0 0.5n
 wrdata drift_1v30_-20c.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 
