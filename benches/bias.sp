@@ -7,8 +7,8 @@ cdecap vdd 0 100p
 vib vdd vddb 0
 
 * INPUTS
-* EN steps at 100 ns, then drops for 10 ns, 100 ns and 1 us.
-ven ens 0 dc {vdd} pwl(0 0 100n 0 101n {vdd} 2u {vdd} 2.001u 0 2.011u 0 2.012u {vdd} 3.6u {vdd} 3.601u 0 3.701u 0 3.702u {vdd} 5.2u {vdd} 5.201u 0 6.201u 0 6.202u {vdd})
+* EN is high for the operating point, and each transient shapes it below.
+ven ens 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vmode modes 0 dc {vdd}
 xbufen eni ens vdd 0 sg13g2_buf_1
 xbufm modei modes vdd 0 sg13g2_buf_1
@@ -24,21 +24,26 @@ xtim vdd 0 vbp vbpc modei modeib rst rst rampa rampb vc_timing
 xcmp vdd 0 hold vbt modei modeib vrefc rampa rampb sel sel out vc_comp
 xok okb biasok vdd 0 sg13g2_inv_1
 
-.save v(vsup) v(vbp) v(vref) v(x1.vrg) i(v.x1.vloop) i(v.x1.vsense) i(vib)
+.save v(vsup) v(vbp) v(vref) v(vrefc) v(biasok) v(x1.vrg) v(x1.ng) v(x1.start) i(v.x1.vloop) i(v.x1.vsense) i(vib)
 
 .control
 set noaskquit
 
 * OPERATING POINT
+* The start-up latch and the zero-current state make Newton's operating point unreliable here,
+* so every operating point comes from a transient of 40 us with the sources at their DC values.
+optran 0 0 0 10n 40u 0
 op
 let vfin = v(vsup)
 set vfin = "$&vfin"
 let iref_ua = i(v.x1.vsense)*1e6
 let vref_v = v(vref)
 let offset_mv = (v(x1.vrg)-v(vref))*1e3
+let idd_bias_op_ua = i(vib)*1e6
 echo "iref_ua = $&iref_ua"
 echo "vref_v = $&vref_v"
 echo "ota_offset_mv = $&offset_mv"
+echo "idd_bias_op_ua = $&idd_bias_op_ua"
 
 * LOOP GAIN, BOTH MODES
 * Tian's method: one run injects a voltage at VLOOP, the other a current at ILOOP.
@@ -74,38 +79,74 @@ end
 echo "pm_deg = $&pm_deg"
 alter @v.x1.vloop[acmag] = 0
 alter @i.x1.iloop[acmag] = 0
-alter @ven[dc] = 0
 
 * EN STEP AND EN DROPS, PERFORMANCE MODE
+* EN steps at 100 ns, then drops for 10 ns, 100 ns and 1 us. Final values from 7 us to 7.9 us.
+* VREF and VREFC count from EN, and BIASOK marks the end of hold.
 alter vmode dc = $vfin
-tran 2n 7.6u
-meas tran ifin avg i(v.x1.vsense) from=1.7u to=1.95u
-meas tran vbpf avg v(vbp) from=1.7u to=1.95u
-meas tran idd avg i(vib) from=1.7u to=1.95u
+alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 8u $vfin 8.001u 0 8.011u 0 8.012u $vfin 9.6u $vfin 9.601u 0 9.701u 0 9.702u $vfin 11.2u $vfin 11.201u 0 12.201u 0 12.202u $vfin ]
+tran 2n 14u
+meas tran ifin avg i(v.x1.vsense) from=7u to=7.9u
+meas tran vbpf avg v(vbp) from=7u to=7.9u
+meas tran vreff avg v(vref) from=7u to=7.9u
+meas tran vrefcf avg v(vrefc) from=7u to=7.9u
+meas tran idd avg i(vib) from=7u to=7.9u
+let half = $vfin/2
+set halfv = "$&half"
+meas tran tok when v(biasok)=half rise=1
 let i90 = 0.9*ifin
 meas tran t90 when i(v.x1.vsense)=i90 rise=1
-let far = (abs(v(vbp)-vbpf) gt 0.02)*(time lt 1.95u)*time
+let early = time lt 7.9u
+let far = (abs(v(vbp)-vbpf) gt 0.02)*early*time
+let vbp_settle_hi_us = (vecmax(far)-100n)*1e6
+let far = (abs(v(vref)-vreff) gt 0.4m)*early*time
+let vref_settle_us = (vecmax(far)-100n)*1e6
+let far = (abs(v(vrefc)-vrefcf) gt 0.4m)*early*time
+let vrefc_settle_us = (vecmax(far)-100n)*1e6
+let far = (abs(i(v.x1.vsense)-ifin) gt 0.002*ifin)*early*time
+let iref_settle_us = (vecmax(far)-100n)*1e6
+meas tran vref_hold find v(vref) at=tok
+meas tran vrefc_hold find v(vrefc) at=tok
+let vref_at_hold_end_mv = (vref_hold-vreff)*1e3
+let vrefc_at_hold_end_mv = (vrefc_hold-vrefcf)*1e3
 let start_en = (t90-100n)*1e6
-let vbp_settle_us = (vecmax(far)-100n)*1e6
+let hold_end_us = (tok-100n)*1e6
 let idd_bias_ua = idd*1e6
-meas tran i1 find i(v.x1.vsense) at=3.55u
-meas tran i2 find i(v.x1.vsense) at=5.15u
-meas tran i3 find i(v.x1.vsense) at=7.55u
-let rearm_ok = (i1 ge i90)*(i2 ge i90)*(i3 ge i90)
+meas tran i1 find i(v.x1.vsense) at=9.55u
+meas tran i2 find i(v.x1.vsense) at=11.15u
+meas tran i3 find i(v.x1.vsense) at=13.95u
+meas tran ok1 find v(biasok) at=9.55u
+meas tran ok2 find v(biasok) at=11.15u
+meas tran ok3 find v(biasok) at=13.95u
+let rearm_ok = (i1 ge i90)*(i2 ge i90)*(i3 ge i90)*(ok1 gt half)*(ok2 gt half)*(ok3 gt half)
 echo "start_en_hi_us = $&start_en"
-echo "vbp_settle_us = $&vbp_settle_us"
+echo "hold_end_hi_us = $&hold_end_us"
+echo "vbp_settle_hi_us = $&vbp_settle_hi_us"
+echo "iref_settle_hi_us = $&iref_settle_us"
+echo "vref_settle_us = $&vref_settle_us"
+echo "vrefc_settle_us = $&vrefc_settle_us"
+echo "vref_at_hold_end_mv = $&vref_at_hold_end_mv"
+echo "vrefc_at_hold_end_mv = $&vrefc_at_hold_end_mv"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "rearm_ok = $&rearm_ok"
 set start_worst = "$&start_en"
 
 * EN STEP, VOICE-DETECT MODE
 alter vmode dc = 0
-tran 2n 1.95u
-meas tran ifin avg i(v.x1.vsense) from=1.7u to=1.95u
+alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 8u $vfin ]
+tran 2n 7.9u
+meas tran ifin avg i(v.x1.vsense) from=7u to=7.9u
+meas tran vbpf avg v(vbp) from=7u to=7.9u
 let i90 = 0.9*ifin
 meas tran t90 when i(v.x1.vsense)=i90 rise=1
+let far = (abs(v(vbp)-vbpf) gt 0.02)*time
+let vbp_settle_lo_us = (vecmax(far)-100n)*1e6
+let far = (abs(i(v.x1.vsense)-ifin) gt 0.002*ifin)*time
+let iref_settle_lo_us = (vecmax(far)-100n)*1e6
 let start_en = (t90-100n)*1e6
 echo "start_en_lo_us = $&start_en"
+echo "vbp_settle_lo_us = $&vbp_settle_lo_us"
+echo "iref_settle_lo_us = $&iref_settle_lo_us"
 if start_en gt $start_worst
   set start_worst = "$&start_en"
 end
@@ -113,10 +154,10 @@ alter vmode dc = $vfin
 
 * SUPPLY RAMPS WITH EN HIGH
 * Start counts from VDD at 99 % of its final value, and an Iref that is already there counts 0.
-* The 1 ms ramp is left out: ngspice stops with a timestep too small near VDD = 0.37 V.
+* The 1 ms ramp is left out: at 2000 points a ramp it would run for hours.
 foreach ramp 1 100
   let tr = $ramp*1e-6
-  let tend = tr + 3e-6
+  let tend = tr + 4e-6
   let tstep = tr/2000
   if tstep lt 4e-9
     let tstep = 4e-9
@@ -127,7 +168,7 @@ foreach ramp 1 100
   alter @vsup[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
   alter @ven[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
   tran $tstep $tend 0 $tstep
-  let tavg = $tr + 1.5e-6
+  let tavg = $tr + 3e-6
   meas tran ifin avg i(v.x1.vsense) from=$&tavg to=$tend
   let i90 = 0.9*ifin
   let v99 = 0.99*$vfin
@@ -137,8 +178,11 @@ foreach ramp 1 100
   if st lt 0
     let st = 0
   end
+  meas tran vok when v(biasok)=$halfv rise=1
+  meas tran vdd_ok find v(vsup) at=vok
   echo "start_ramp_{$ramp}us_us = $&st"
-    if st gt $start_worst
+  echo "vdd_at_biasok_{$ramp}us_v = $&vdd_ok"
+  if st gt $start_worst
     set start_worst = "$&st"
   end
 end

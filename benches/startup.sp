@@ -1,4 +1,4 @@
-vitalclock startup: EN steps in both modes, and a supply ramp with EN high and an EN-low pulse
+vitalclock startup: EN steps in both modes
 .include cells/vc_top.spice
 .include benches/harness.spice
 
@@ -25,16 +25,5 @@ alterparam mode = 0
 reset
 tran 1n 26.8u 0 1n
 wrdata startup_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
-destroy all
-
-* SUPPLY RAMP OF 10 US WITH EN HIGH, EN LOW FOR 100 NS AT 5 US
-alterparam mode = 1
-alterparam tramp = 10u
-alterparam supply0 = 0
-alterparam en0 = 1
-alterparam tlow = 5u
-reset
-tran 1n 22u 0 1n
-wrdata startup_ramp.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
 .endc
 .end

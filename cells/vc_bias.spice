@@ -1,13 +1,13 @@
 .subckt vc_bias VDD VSS ENI VREF VREFC VBP VBPC VBT BIASOK
 
 * ENABLE
-XEN1 ENIB ENI VSS VSS sg13_lv_nmos w=0.74u l=0.13u  ; kit inverter sizes
+XEN1 ENIB ENI VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XEN2 ENIB ENI VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 * DIVIDER
-* Forty equal rhigh units hold VREF at 14/40 of VDD over the sheet spread. The lower taps at 7 and
-* 4 units give the sense thresholds of 50 % and 29 % of the final current.
-XDS DTOP ENIB VDD VDD sg13_lv_pmos w=1u l=0.13u  ; a few kohm against 7.5 Mohm
+* Forty equal rhigh units hold VREF at 14/40 of VDD. The lower taps give the sense thresholds
+* of 89 % (D12H, one unit split in halves) and 29 % (DLOW) of the final current.
+XDS DTOP ENIB VDD VDD sg13_lv_pmos w=4u l=0.13u  ; under 1 kohm against 7.4 Mohm
 XD40 DTOP D39 VSS rhigh w=0.5u l=28u b=1  ; 185 kohm units, 160 nA at tt
 XD39 D39 D38 VSS rhigh w=0.5u l=28u b=1
 XD38 D38 D37 VSS rhigh w=0.5u l=28u b=1
@@ -35,136 +35,196 @@ XD17 D17 D16 VSS rhigh w=0.5u l=28u b=1
 XD16 D16 D15 VSS rhigh w=0.5u l=28u b=1
 XD15 D15 VREF VSS rhigh w=0.5u l=28u b=1
 XD14 VREF D13 VSS rhigh w=0.5u l=28u b=1
-XD13 D13 D12 VSS rhigh w=0.5u l=28u b=1
+XD13A D13 D12H VSS rhigh w=0.5u l=28.3u b=0  ; half unit, straight
+XD13B D12H D12 VSS rhigh w=0.5u l=28.3u b=0
 XD12 D12 D11 VSS rhigh w=0.5u l=28u b=1
 XD11 D11 D10 VSS rhigh w=0.5u l=28u b=1
 XD10 D10 D9 VSS rhigh w=0.5u l=28u b=1
 XD9 D9 D8 VSS rhigh w=0.5u l=28u b=1
-XD8 D8 DHALF VSS rhigh w=0.5u l=28u b=1
-XD7 DHALF D6 VSS rhigh w=0.5u l=28u b=1
+XD8 D8 D7 VSS rhigh w=0.5u l=28u b=1
+XD7 D7 D6 VSS rhigh w=0.5u l=28u b=1
 XD6 D6 D5 VSS rhigh w=0.5u l=28u b=1
 XD5 D5 DLOW VSS rhigh w=0.5u l=28u b=1
 XD4 DLOW D3 VSS rhigh w=0.5u l=28u b=1
 XD3 D3 D2 VSS rhigh w=0.5u l=28u b=1
 XD2 D2 D1 VSS rhigh w=0.5u l=28u b=1
 XD1 D1 VSS VSS rhigh w=0.5u l=28u b=1
-XDC VREF VSS cap_cmim w=4u l=4u  ; with the OTA gate, 0.37 us at slow_cold
+XDC VREF VSS cap_cmim w=4u l=4u
 
 * VREF PRECHARGE
-* The same 13 to 7 ratio at about 1/130 of the resistance drives VREF, and VREFC through the
-* bypass, while START is high. Both are then at their final value when BIASOK rises, so the decap
-* never drags VREF through the series resistor.
-XSS1 SMID STARTB VDD VDD sg13_lv_pmos w=4u l=0.5u  ; stacked and long, to keep leakage off VREF at fast_hot
-XSS2 STOP STARTB SMID VDD sg13_lv_pmos w=4u l=0.5u
-XS20 STOP S19 VSS rhigh w=1u l=1.6u  ; 2.4 kohm units, 30 ns with the decap at slow_cold
-XS19 S19 S18 VSS rhigh w=1u l=1.6u
-XS18 S18 S17 VSS rhigh w=1u l=1.6u
-XS17 S17 S16 VSS rhigh w=1u l=1.6u
-XS16 S16 S15 VSS rhigh w=1u l=1.6u
-XS15 S15 S14 VSS rhigh w=1u l=1.6u
-XS14 S14 S13 VSS rhigh w=1u l=1.6u
-XS13 S13 S12 VSS rhigh w=1u l=1.6u
-XS12 S12 S11 VSS rhigh w=1u l=1.6u
-XS11 S11 S10 VSS rhigh w=1u l=1.6u
-XS10 S10 S9 VSS rhigh w=1u l=1.6u
-XS9 S9 S8 VSS rhigh w=1u l=1.6u
-XS8 S8 VREF VSS rhigh w=1u l=1.6u
-XS7 VREF S6 VSS rhigh w=1u l=1.6u
-XS6 S6 S5 VSS rhigh w=1u l=1.6u
-XS5 S5 S4 VSS rhigh w=1u l=1.6u
-XS4 S4 S3 VSS rhigh w=1u l=1.6u
-XS3 S3 S2 VSS rhigh w=1u l=1.6u
-XS2 S2 S1 VSS rhigh w=1u l=1.6u
-XS1 S1 SBOT VSS rhigh w=1u l=1.6u
-XSN1 SBOT START SNM VSS sg13_lv_nmos w=4u l=0.13u  ; short, because long lv NMOS leak more when hot
-XSN2 SNM START VSS VSS sg13_lv_nmos w=4u l=0.13u
+* While START is high a string of the same ratio at 1/60 of the resistance drives VREF and VREFC,
+* so both are at their final value when BIASOK rises. The string's bottom stays on VSS through
+* XPB, whose resistance is 7/13 of the top switch's, so the two switches drop out of the ratio.
+* The taps are switched by short stacked NMOS, because the bare string or a long switch leaks
+* into VREF at fast_hot.
+XPT PTOP STARTB VDD VDD sg13_lv_pmos w=8u l=0.13u  ; about 250 ohm
+XP20 PTOP P19 VSS rhigh w=2u l=8u b=0  ; 6 kohm units, wide against mismatch
+XP19 P19 P18 VSS rhigh w=2u l=8u b=0
+XP18 P18 P17 VSS rhigh w=2u l=8u b=0
+XP17 P17 P16 VSS rhigh w=2u l=8u b=0
+XP16 P16 P15 VSS rhigh w=2u l=8u b=0
+XP15 P15 P14 VSS rhigh w=2u l=8u b=0
+XP14 P14 P13 VSS rhigh w=2u l=8u b=0
+XP13 P13 P12 VSS rhigh w=2u l=8u b=0
+XP12 P12 P11 VSS rhigh w=2u l=8u b=0
+XP11 P11 P10 VSS rhigh w=2u l=8u b=0
+XP10 P10 P9 VSS rhigh w=2u l=8u b=0
+XP9 P9 P8 VSS rhigh w=2u l=8u b=0
+XP8 P8 PTAP VSS rhigh w=2u l=8u b=0
+XP7 PTAP P6 VSS rhigh w=2u l=8u b=0
+XP6 P6 P5 VSS rhigh w=2u l=8u b=0
+XP5 P5 P4 VSS rhigh w=2u l=8u b=0
+XP4 P4 P3 VSS rhigh w=2u l=8u b=0
+XP3 P3 P2 VSS rhigh w=2u l=8u b=0
+XP2 P2 P1 VSS rhigh w=2u l=8u b=0
+XP1 P1 PBOT VSS rhigh w=2u l=8u b=0
+XPB PBOT VDD VSS VSS sg13_lv_nmos w=6u l=0.13u  ; about 120 ohm, always on
+XPA1 PTAP START PAM VSS sg13_lv_nmos w=0.15u l=0.13u
+XPA2 PAM START VREF VSS sg13_lv_nmos w=0.15u l=0.13u
+XPAD VREF STARTB VREF VSS sg13_lv_nmos w=0.15u l=0.13u  ; dummy, takes back the charge of XPA2
+XPC1 PTAP START PCM VSS sg13_lv_nmos w=0.3u l=0.13u  ; charges the VREFC decap in about 0.5 us
+XPC2 PCM START VREFC VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * COMPARATOR REFERENCE
 XRC VREF VREFC VSS rhigh w=0.5u l=20u b=16  ; 1.1 Mohm
 XCC VREFC VSS cap_cmim w=36.5u l=36.5u  ; 2 pF against comparator kickback
-XBY VREF START VREFC VSS sg13_lv_nmos w=1u l=0.13u  ; bypass during start-up
 
-* REFERENCE BRANCH
-XR1 RS1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; reference units, Iref/3 each
-XR2 RS2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XR3 RS3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XRC1 VR VBPC RS1 VDD sg13_lv_pmos w=2u l=1u  ; cascodes as in vc_timing
-XRC2 VR VBPC RS2 VDD sg13_lv_pmos w=2u l=1u
-XRC3 VR VBPC RS3 VDD sg13_lv_pmos w=2u l=1u
+* REFERENCE DIODE
+* Four units carry 4/3 Iref, so VBP is a diode node in every mode and its pole sits above five
+* times the loop's unity-gain frequency.
+XRD1 RD1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; the vc_timing unit
+XRD2 RD2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+XRD3 RD3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+XRD4 RD4 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+XRK1 VBP VBPC RD1 VDD sg13_lv_pmos w=2u l=1u
+XRK2 VBP VBPC RD2 VDD sg13_lv_pmos w=2u l=1u
+XRK3 VBP VBPC RD3 VDD sg13_lv_pmos w=2u l=1u
+XRK4 VBP VBPC RD4 VDD sg13_lv_pmos w=2u l=1u
+
+* SINK
+* Weak to moderate inversion, so NG sits 0.25 to 0.37 V above VSS, well under the OTA's output
+* ceiling.
+XSK1 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
+XSK2 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
+XSK3 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
+XSK4 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
+
+* COPY INTO R
+XCU1 CS1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; only these three units set Iref
+XCU2 CS2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+XCU3 CS3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+XCK1 VR VBPC CS1 VDD sg13_lv_pmos w=2u l=1u
+XCK2 VR VBPC CS2 VDD sg13_lv_pmos w=2u l=1u
+XCK3 VR VBPC CS3 VDD sg13_lv_pmos w=2u l=1u
 XRR VR RB VSS rppd w=0.5u l=19.5u b=38  ; 400 kohm, Iref = VREF/R
 
 * BENCH PROBES
-* Zero sources for the bench: VSENSE reads Iref, VLOOP and ILOOP inject for loop gain (Tian).
 VSENSE RB VSS 0
 VLOOP VRG VR 0
 ILOOP VSS VRG 0
 
 * OTA
-* NMOS input, so the output reaches VBP at fast_hot (near VDD) with every device saturated. The
-* loads run at the density of the mirror units, so OND sits at VBP and the pair sees equal VDS.
-* There is no compensation capacitor, because the mirror gates on VBP (about 1 pF with
-* vc_timing) already set the dominant pole.
-XOT OTS NG VSS VSS sg13_lv_nmos w=0.5u l=4u  ; Iref/12
-XO1 OND VRG OTS VSS sg13_lv_nmos w=4u l=8u  ; 1 mV offset sigma, weak inversion
-XO2 VBP VREF OTS VSS sg13_lv_nmos w=4u l=8u
-XO3 OND OND VDD VDD sg13_lv_pmos w=0.5u l=8u  ; unit density at Iref/24
-XO4 VBP OND VDD VDD sg13_lv_pmos w=0.5u l=8u
+* VR goes to the output side, because the sink inverts. The compensation MIM on NG is sized at
+* slow_cold in voice-detect mode, where the switched-off units of vc_timing add about 30 % to
+* the capacitance on VBP.
+XOT OTS VBP VDD VDD sg13_lv_pmos w=0.5u l=4u  ; about Iref/10, small gate on VBP
+XO1 OND VREF OTS VDD sg13_lv_pmos w=4u l=4u  ; weak inversion, 0.8 mV offset sigma
+XO2 NG VRG OTS VDD sg13_lv_pmos w=4u l=4u
+XO3 OND OND VSS VSS sg13_lv_nmos w=2u l=8u  ; mirror pole above 1 MHz
+XO4 NG OND VSS VSS sg13_lv_nmos w=2u l=8u
+XCN NG VSS cap_cmim w=45u l=45u  ; 3 pF
 
 * TAIL AND CASCODE BIAS
-* The VBT diode carries Iref through the rppd to VBPC, which drops the cascode gate about 0.25 V
-* below the unit gates.
-XNQ1 NQ1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; four units in series, Iref/12
-XNQ2 NQ2 VBP NQ1 VDD sg13_lv_pmos w=2u l=4u
-XNQ3 NQ3 VBP NQ2 VDD sg13_lv_pmos w=2u l=4u
-XNQ4 NG VBP NQ3 VDD sg13_lv_pmos w=2u l=4u
-XNI NG NG VSS VSS sg13_lv_nmos w=0.5u l=4u  ; small, so NG starts fast
-XNO VBPC NG VSS VSS sg13_lv_nmos w=5.5u l=4u ng=11  ; Iref, fingers as wide as XNI and one fewer for its larger VDS
+* XNO copies the sink, so VBT and VBPC carry Iref as soon as NG is preset. During the preset
+* VBPC is clamped one NMOS VGS above VSS, because cascodes pinched by a VBPC still at VDD let
+* the sink drag VBP far below its final value.
 XVT VBT VBT VDD VDD sg13_lv_pmos w=4u l=1u  ; the device vc_comp copies
 XVX VBT VBPC VSS rppd w=0.5u l=17u b=23  ; 218 kohm, tracks R
-XVC VDD VBPC cap_cmim w=20u l=20u  ; slows VBPC so it settles from below after the clamp releases
+XNO1 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u  ; three sink units, Iref
+XNO2 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
+XNO3 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
+XVC VDD VBPC cap_cmim w=20u l=20u
+XVS VBPC START VCL VSS sg13_lv_nmos w=1u l=0.13u
+XVL VCL VCL VSS VSS sg13_lv_nmos w=1u l=1u
 
 * STANDBY
-XQP VBP ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; pull-ups, fast enough for a 10 ns EN drop
+XQP VBP ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XQT VBT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XQC VBPC ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XQG NG ENIB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQG1 NG ENIB QGM VSS sg13_lv_nmos w=0.3u l=0.13u  ; stacked, NG is the OTA's high-impedance output
+XQG2 QGM ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* PRESET
+* START presets NG to the voltage of eight sink units fed by an rppd current. The preset lands
+* at 1.13 to 1.37 times the final sink current over the corners and crossings, so the OTA trims
+* from just above instead of slewing its MIM. Twice the sink's size charges the MIM in 0.2 to
+* 0.4 us. NG is switched to the diode, never VBP, so the sense below sees only the real current.
+XNS NST STARTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNR NST NGP VSS rppd w=0.5u l=21.1u b=21  ; 243 kohm
+XND1 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u  ; sink unit
+XND2 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND3 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND4 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND5 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND6 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND7 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND8 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XNW1 NGP START NWM VSS sg13_lv_nmos w=0.5u l=0.13u  ; stacked against leakage into NG
+XNW2 NWM START NG VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* FAULT
+* FAULT is high unless current flows (NG above about 5 % of its final current) and the supply
+* can run a PMOS pair at VREF. Its pull-up needs no Iref, so zero current reads as not OK by
+* construction.
+XFU1 FAULT ENIB FUM VDD sg13_lv_pmos w=0.15u l=40u  ; two in series, about 60 nA at tt
+XFU2 FUM ENIB VDD VDD sg13_lv_pmos w=0.15u l=40u
+XFS FAULT ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XFZ FAULT NG FZM VSS sg13_lv_nmos w=1u l=8u  ; sink unit
+XFV FZM SUPOK VSS VSS sg13_lv_nmos w=1u l=1u
+XFI FAULTB FAULT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XFJ FAULTB FAULT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* SUPPLY CHECK
+* During the preset a PMOS with its gate at VREF, like the input pairs, must outrun a copy of the
+* preset current before SUPOK rises. It passes near 0.9 V at slow_cold and 0.65 V at fast_hot,
+* where vc_comp can run. Once the preset has ended nothing pulls SUPOK down.
+XSA SUPOK VREF VDD VDD sg13_lv_pmos w=0.5u l=8u
+XSB SUPOK NGP VSS VSS sg13_lv_nmos w=0.5u l=8u  ; about 1/20 of the preset current
 
 * SENSE
-* VR against the half tap while BIASOK is low, against the low tap once it is high.
-XH1 VTH SENB DHALF VSS sg13_lv_nmos w=0.5u l=0.13u  ; pass gates at 0.1 to 0.2 V
-XH2 VTH OKI DLOW VSS sg13_lv_nmos w=0.5u l=0.13u
-XKT KTS VBP VDD VDD sg13_lv_pmos w=0.5u l=32u  ; about Iref/80
-XKB KTB VBP VDD VDD sg13_lv_pmos w=2u l=1u
-XKS KTS STARTB KTB VDD sg13_lv_pmos w=1u l=0.13u  ; about Iref more tail, so the trip ends the preset quickly
-XK1 KND VR KTS VDD sg13_lv_pmos w=1u l=0.5u  ; small, for a fast trip
-XK2 SEN VTH KTS VDD sg13_lv_pmos w=1u l=0.5u
-XK3 KND KND VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XK4 SEN KND VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XKR SEN ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; reset in hold
-XKU KTS ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; no charge left to lift SEN after hold
-XG1 SENB SEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; second stage, full swing into XI1
-XCSA SEN VSS cap_cmim w=3.7u l=3.7u  ; 20 fF, slows the hysteretic snap so the simulator can follow it
-XCSB SENB VSS cap_cmim w=3.7u l=3.7u  ; 20 fF, as on SEN
+* VR against D12H while the preset runs, against DLOW once it has ended, so the preset ends at
+* 89 % of the current and re-arms below 29 %. FAULT resets SEN and pulls SENB up, since the
+* comparator's tail and XG2 are copies of Iref. The MIMs give SEN and SENB a defined slope.
+XH1 VTH SENB HM1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XH2 HM1 SENB D12H VSS sg13_lv_nmos w=0.15u l=0.13u
+XH3 VTH RUN HM2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XH4 HM2 RUN DLOW VSS sg13_lv_nmos w=0.15u l=0.13u
+XKT KTS VBP VDD VDD sg13_lv_pmos w=0.5u l=4u  ; about Iref/10
+XK1 KND VR KTS VDD sg13_lv_pmos w=1u l=1u  ; small, for a fast trip
+XK2 SEN VTH KTS VDD sg13_lv_pmos w=1u l=1u
+XK3 KND KND VSS VSS sg13_lv_nmos w=0.5u l=2u
+XK4 SEN KND VSS VSS sg13_lv_nmos w=0.5u l=2u
+XKR SEN FAULT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCSA SEN VSS cap_cmim w=3.7u l=3.7u  ; 20 fF
+XG1 SENB SEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XG2 SENB VBP VDD VDD sg13_lv_pmos w=0.5u l=32u  ; about Iref/80
-XGR SENB ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XI1 OKI SENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XI2 OKI SENB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XG3 SENB FAULTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCSB SENB VSS cap_cmim w=3.7u l=3.7u  ; 20 fF
+XI1 RUN SENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XI2 RUN SENB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
-* START-UP
-* START = ENI and not OKI. The pull-down presets VBP with about 2 uA.
-XT1 START ENIB VSS VSS sg13_lv_nmos w=0.74u l=0.13u  ; NOR and inverter, kit sizes
-XT2 START OKI VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XT3 START OKI TM VDD sg13_lv_pmos w=1.12u l=0.13u
+* START
+* START = ENI and not RUN
+XT1 START ENIB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XT2 START RUN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XT3 START RUN TM VDD sg13_lv_pmos w=1.12u l=0.13u
 XT4 TM ENIB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 XT5 STARTB START VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XT6 STARTB START VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XPS VBP START PDM VSS sg13_lv_nmos w=0.5u l=0.13u  ; blocks the leakage of XPD when hot
-XPD PDM START VSS VSS sg13_lv_nmos w=0.5u l=30u  ; about 2 uA
-XCS VBPC START VCL VSS sg13_lv_nmos w=1u l=0.13u  ; clamps VBPC one NMOS VGS above VSS
-XCL VCL VCL VSS VSS sg13_lv_nmos w=1u l=1u  ; 0.3 to 0.4 V at a few uA
 
 * BIASOK
-XB1 OKN ENIB VSS VSS sg13_lv_nmos w=0.74u l=0.13u  ; NOR and two inverters, kit sizes
+* BIASOK = ENI and RUN, so it rises as the preset ends
+XB1 OKN ENIB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XB2 OKN SENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XB3 OKN SENB BM VDD sg13_lv_pmos w=1.12u l=0.13u
 XB4 BM ENIB VDD VDD sg13_lv_pmos w=1.12u l=0.13u

@@ -15,7 +15,7 @@ DRIFT_SETTLE_AFTER_MODE = 3e-6
 DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole periods
 STANDBY_FROM = 0.5e-6
 SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
-RAMP_SETTLE_FROM = 10e-6        # startup ramp: periods counted from 10 us after VDD reaches 99 %
+RAMP_SETTLE_FROM = 5e-6         # startup_ramp: edges counted from 5 us after VDD reaches 99 %
 RAMP_MIN_EDGES = 4              # rising edges after that which count as running
 FINAL_PERIODS = 3               # mean of the last periods stands for the final frequency
 PULSE_WINDOW_BEFORE = 1e-6      # modechg: pulses counted from 1 us before the change or disable
@@ -137,22 +137,33 @@ def startup(folder):
         figures[f"settle_{mode}_pct"] = settling(
             t, clk, vdd / 2, en_rise + SETTLE_CHECK_FROM, final=finals[mode])[0]
 
-    t, columns, clk, vdd = load(folder, "startup_ramp.dat")
-    supply = columns["v(vsup)"]
-    supply_up = crossings(t, supply, 0.99 * vdd, "rise")
-    if len(supply_up) == 0:
-        raise MeasurementError("startup_ramp.dat: the supply never reaches 99 %")
-    supply_up = float(supply_up[0])
+    report(figures)
 
-    # A stopped oscillator is a result here, so it gives ramp_osc_ok = 0 rather than an error.
-    rises = crossings(t, clk, vdd / 2, "rise")
-    running = np.count_nonzero(rises > supply_up + RAMP_SETTLE_FROM) >= RAMP_MIN_EDGES
-    figures["ramp_osc_ok"] = float(running)
-    if running:
-        figures["ramp_first_edge_us"] = first_edge(
-            t, clk, vdd / 2, supply_up, (0.1 * vdd, 0.9 * vdd)) * 1e6
-        figures["ramp_settle_pct"] = settling(
-            t, clk, vdd / 2, supply_up + RAMP_SETTLE_FROM, final=finals["hi"])[0]
+
+def startup_ramp(folder):
+    figures = {}
+    running = []
+    for mode in ("hi", "lo"):
+        name = f"startup_ramp_{mode}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        if "v(vsup)" not in columns:
+            raise MeasurementError(f"{name}: no column v(vsup)")
+        supply_up = crossings(t, columns["v(vsup)"], 0.99 * vdd, "rise")
+        if len(supply_up) == 0:
+            raise MeasurementError(f"{name}: the supply never reaches 99 %")
+        supply_up = float(supply_up[0])
+
+        # A stopped oscillator is a result here, so it gives osc_ok = 0 rather than an error.
+        rises = crossings(t, clk, vdd / 2, "rise")
+        ok = np.count_nonzero(rises > supply_up + RAMP_SETTLE_FROM) >= RAMP_MIN_EDGES
+        running.append(ok)
+        figures[f"osc_{mode}_ok"] = float(ok)
+        if ok:
+            figures[f"first_edge_{mode}_us"] = first_edge(
+                t, clk, vdd / 2, supply_up, (0.1 * vdd, 0.9 * vdd)) * 1e6
+            figures[f"f_{mode}_mhz"] = frequency(
+                t, clk, vdd / 2, supply_up + RAMP_SETTLE_FROM, t[-1]) / 1e6
+    figures["osc_ok"] = float(all(running))
     report(figures)
 
 
@@ -222,7 +233,8 @@ def ramp_1ms(folder):
     })
 
 
-BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc, "startup": startup, "modechg": modechg}
+BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc, "startup": startup,
+           "startup_ramp": startup_ramp, "modechg": modechg}
 
 
 def main(argv):

@@ -75,3 +75,67 @@ def test_main_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         benches.main(["meas", "osc"])
+
+
+# STARTUP_RAMP
+
+RAMP_END = 10e-6
+RAMP_T_END = 20e-6
+
+
+def ramp_file(path, frequency, top=VDD):
+    """A supply ramp to top over 10 us with EN rising to VDD beside it, and CLK at frequency from
+    12 us on (frequency 0 leaves CLK low)."""
+    times = np.arange(0, RAMP_T_END, 5e-9)
+    supply = np.clip(times / RAMP_END, 0, 1) * top
+    enable = np.clip(times / RAMP_END, 0, 1) * VDD
+    clk = np.zeros_like(times)
+    if frequency:
+        running = times >= 12e-6
+        clk[running] = np.where(((times[running] - 12e-6) * frequency) % 1 < 0.5, VDD, 0.0)
+    rows = ["time v(CLK) v(xh.en) v(xh.mode) v(VSUP)"]
+    rows += [f"{a:.12e} {b:.6e} {c:.6e} {c:.6e} {d:.6e}"
+             for a, b, c, d in zip(times, clk, enable, supply)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_startup_ramp(tmp_path, capsys):
+    benches.startup_ramp(tmp_path)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_startup_ramp_running_in_both_modes(tmp_path, capsys):
+    ramp_file(tmp_path / "startup_ramp_hi.dat", F_HI)
+    ramp_file(tmp_path / "startup_ramp_lo.dat", F_LO)
+    figures = run_startup_ramp(tmp_path, capsys)
+    assert figures["osc_ok"] == 1
+    assert figures["f_hi_mhz"] == pytest.approx(3.072, rel=0.01)
+    assert figures["f_lo_mhz"] == pytest.approx(0.768, rel=0.01)
+    assert figures["first_edge_hi_us"] == pytest.approx(2.1, abs=0.05)
+
+
+@pytest.mark.parametrize("stopped", ["hi", "lo"])
+def test_startup_ramp_one_stopped_mode_fails_the_row(tmp_path, capsys, stopped):
+    for mode, frequency in (("hi", F_HI), ("lo", F_LO)):
+        ramp_file(tmp_path / f"startup_ramp_{mode}.dat", 0 if mode == stopped else frequency)
+    figures = run_startup_ramp(tmp_path, capsys)
+    assert figures["osc_ok"] == 0
+    assert figures[f"osc_{stopped}_ok"] == 0
+    assert f"f_{stopped}_mhz" not in figures
+
+
+def test_startup_ramp_missing_mode_fails(tmp_path, capsys):
+    ramp_file(tmp_path / "startup_ramp_hi.dat", F_HI)
+    with pytest.raises(MeasurementError, match="not found"):
+        benches.startup_ramp(tmp_path)
+
+
+def test_startup_ramp_low_supply_fails(tmp_path, capsys):
+    ramp_file(tmp_path / "startup_ramp_hi.dat", F_HI, top=0.9 * VDD)
+    ramp_file(tmp_path / "startup_ramp_lo.dat", F_LO)
+    with pytest.raises(MeasurementError, match="never reaches 99"):
+        benches.startup_ramp(tmp_path)

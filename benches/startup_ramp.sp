@@ -1,0 +1,31 @@
+vitalclock startup_ramp: a supply ramp with EN high and a short EN-low pulse, in each mode
+.include cells/vc_top.spice
+.include benches/harness.spice
+
+* SUPPLY RAMP OF 10 US WITH EN HIGH, EN LOW FOR 100 NS AT 5 US
+.param mode=1
+VSUP VSUP 0 pwl(0 0 10u {vdd})
+VEN ENS 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 5.101u 0 5.102u {vdd})
+VMODE MODES 0 {mode*vdd}
+Xh VSUP VSUP ENS MODES CLK vc_harness
+
+.save v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr)
++ v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* PERFORMANCE MODE
+tran 1n 20u 0 1n
+wrdata startup_ramp_hi.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
+destroy all
+
+* VOICE-DETECT MODE
+alterparam mode = 0
+reset
+tran 1n 21.5u 0 1n
+wrdata startup_ramp_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
+rusage time
+.endc
+.end
