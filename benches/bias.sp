@@ -31,8 +31,9 @@ set noaskquit
 
 * OPERATING POINT
 * The start-up latch and the zero-current state make Newton's operating point unreliable here,
-* so every operating point comes from a transient of 40 us with the sources at their DC values.
-optran 0 0 0 10n 40u 0
+* so every operating point comes from a transient of 20 us with the sources at their DC values.
+* Its step is 2 ns, because at 10 ns or 20 ns it stopped with "timestep too small" at some corners.
+optran 0 0 0 2n 20u 0
 op
 let vfin = v(vsup)
 set vfin = "$&vfin"

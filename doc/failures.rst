@@ -8,27 +8,47 @@ the blocks were designed.
 Current generator (vc_bias)
 ---------------------------
 
-- **A PMOS-input OTA could not reach VBP at fast_hot.** VBP sits at 0.91 V at fast_hot, while a
-  PMOS pair with its gates at VREF (0.455 V) keeps saturated only up to about VREF + VT. Raising
-  the common mode or moving the pair into strong inversion either failed the headroom at
-  slow_cold or gave 8 mV of systematic offset (2 % of Iref). Fix: an NMOS-input OTA whose PMOS
-  loads run at the current density of a mirror unit, so the pair sees equal drain voltages (0.3 mV
-  offset at tt). This departs from the PMOS-input OTA that the specification names, and stays
-  open in ``signoff/pending``.
-- **VBT carried 2.5 times Iref.** The NMOS mirror input was 1 um wide against a 12 um output, and
-  the narrow device has a higher VT. Fix: the same finger width on both sides.
-- **BIASOK stayed high after a 10 ns EN drop with no current flowing.** Charge left on the sense
-  tail lifted SEN after the reset. Fix: the tail node is reset in hold as well.
-- **The sense tripped before Iref was real, then Iref overshot.** VBPC was still at VDD, so the
-  cascodes pinched Iref while VBP was pulled far down. Fix: VBPC is clamped one NMOS VGS above VSS
-  during the preset, and a 0.6 pF MIM lets it recover from below.
-- **VREFC dragged VREF down for about 5 us after BIASOK rose.** The half-charged 2 pF decap pulled
-  the tap through the series resistor. Fix: a second 13 to 7 divider of low resistance drives VREF
-  and VREFC while the start-up is active.
-- **Off-state leakage moved VREFC at fast_hot** by 3 to 27 mV. Long lv NMOS leak more than short
-  ones when hot (about 7.7 nA against 0.9 nA a micron). Fix: short stacked NMOS and stacked
-  0.5 um PMOS switches.
-- **The preset pull-down leaked into VBP when hot.** Fix: a short series switch.
+- **A PMOS-input OTA could not reach VBP at fast_hot.** VBP sits at 0.91 V there, above the output
+  ceiling of a PMOS pair at VREF. The first circuit therefore used an NMOS-input OTA. Fix: the
+  OTA now drives NG, the gate of an NMOS sink one VGS above VSS (0.25 to 0.38 V), and the sink
+  draws the current of a diode-connected, cascoded PMOS reference whose gate is VBP.
+- **BIASOK high at zero current** (first circuit, slow_cold, 10 us supply ramp with an EN-low
+  pulse). The sense node's only pull toward "not OK" was a copy of Iref. Fix: FAULT, pulled up by
+  a PMOS that needs no Iref and pulled down only while NG carries current and the supply check
+  passes, resets the sense and holds SENB high.
+- **Newton's operating point was unreliable.** With the start-up latch it failed at some corners
+  and fell back to a pseudo-transient of 10 us, which left VREFC 26 mV low, and at fast_hot gmin
+  stepping returned VREF at 16 mV. Nodesets made it worse. Fix: the bias bench takes every
+  operating point from a 20 us pseudo-transient (``optran``) with 2 ns steps. With 10 ns or 20 ns
+  steps it stopped with "timestep too small" at slow_cold or fast_hot, depending on the mode.
+  Each operating point now costs about 80 s of CPU.
+- **Iref overshot to 2.2 times its final value at slow_cold.** VBPC still sat near VDD while the
+  preset sink pulled VBP down, so the cascodes pinched the reference and the copy until VBPC
+  came down. Fix: VBPC is clamped one NMOS VGS above VSS while the preset runs.
+- **The precharge put VREF at 0.334·VDD at slow_cold,** because its stacked 0.5 um switches were
+  a large part of its upper leg. Fix: a string of 6 kohm units whose bottom switch has 7/13 of
+  the top switch's resistance, so both drop out of the ratio. The units are 2 um by
+  8 um, because rhigh draws a 5 % sheet mismatch per unit area. The string holds VREF at 0.3497
+  to 0.3499·VDD at the three corners.
+- **VREF fell 12 mV when the precharge ended,** from the charge of its tap switch and the VREFC
+  bypass. Fix: minimum stacked tap switches with a dummy on VREF, and VREFC charged by its own
+  switch from the string.
+- **Tap leakage at fast_hot pulled the divider 0.1 % low,** mostly through the threshold switches
+  of the sense and the precharge taps. Fix: minimum-width stacked switches.
+- **The preset landed at 1.19 to 1.44 times the final current over the corners and crossings.**
+  An rppd current from VDD into an NMOS diode goes as VDD less VGS, and VGS is largest at
+  slow_cold, where VDD is lowest. Fix: the start-up resistor was re-centred, which gives 1.13 to
+  1.38 times the final current at the three corners and the six crossings.
+- **FAULT was low from 0.2 V of supply at fast_hot** on a 100 us ramp, because its single long
+  pull-up was weaker than the hot leakage of the NMOS stack, and the sense then snapped at 0.5 V
+  with "timestep too small". Fix: a stronger pull-up (two 0.15 um by 40 um PMOS in series). BIASOK still rises at
+  about 0.52 V of supply at fast_hot, below the 0.62 V that vc_comp needs there, and below about
+  0.5 V at slow_cold the logic floats with no device above threshold. A narrower, longer NMOS in
+  the stack held FAULT until 0.66 V at fast_hot but made the 100 us ramp stop with "timestep too
+  small", and was taken back. Both stay open.
+- **The OTA has a systematic offset of -3.0 mV at tt and -4.8 mV at fast_hot,** because the NMOS
+  mirror's diode side sits at 0.18 V and its output (NG) at 0.25 to 0.36 V. Longer mirror devices
+  halved it and cost 8 ° of phase margin. It is kept, and it lowers Iref by 0.7 to 1 %.
 
 Timing and comparator (vc_timing, vc_comp)
 ------------------------------------------

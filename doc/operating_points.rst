@@ -10,6 +10,13 @@ device's VDS (or VSD) less its saturation voltage from the model.
 Current generator (``bias``)
 ----------------------------
 
+The figures below come from the operating point of the ``bias`` bench's circuit (schematic,
+performance mode), taken from a pseudo-transient, with the vc_bias that has the PMOS-input OTA.
+The OTA drives NG, the sink draws 4/3 Iref out of the diode-connected reference, and NG sits
+well inside the OTA's output range at every corner. The OTA tail keeps at least 0.28 V across it,
+even at slow_cold. The OTA's systematic offset comes from its NMOS mirror, whose output (NG) sits
+0.1 to 0.2 V above its diode side.
+
 .. list-table::
    :header-rows: 1
 
@@ -17,33 +24,38 @@ Current generator (``bias``)
      - slow_cold
      - tt
      - fast_hot
+   * - Iref (uA)
+     - 0.875
+     - 1.041
+     - 1.235
    * - VBP (V)
-     - 0.59
+     - 0.593
+     - 0.746
+     - 0.911
+   * - VBPC (V)
+     - 0.440
+     - 0.582
      -
-     - 0.91
-   * - OTA load (PMOS) margin (V)
+   * - NG (V)
+     - 0.363
+     - 0.315
+     - 0.266
+   * - OTA tail VSD (V)
+     - 0.28
      - 0.39
      -
-     - 0.21
-   * - OTA input device margin (V)
-     - 0.34
-     -
-     - 0.43
-   * - OTA tail margin (V)
-     - 0.06
-     -
-     - 0.21
-   * - Reference unit VSD / Vdsat (V)
-     - 0.21 / 0.13
-     - 0.26 / 0.15
-     - 0.31 / 0.18
-   * - Reference cascode VSD / Vdsat (V)
-     - 0.50 / 0.10
-     - 0.52 / 0.12
-     - 0.53 / 0.14
+   * - OTA offset, VR less VREF (mV)
+     - -2.4
+     - -3.0
+     - -4.8
+   * - vc_bias supply current (uA)
+     - 3.22
+     - 3.96
+     - 4.78
 
-The OTA tail at slow_cold is the tightest margin of the block. VREF's time constant is 0.35 us at
-slow_cold (2.32 Mohm of tap resistance and 152 fF).
+VREF's time constant is about 0.35 us at slow_cold. While the preset runs, the precharge
+string drives VREF and VREFC, so the time constant only sets how fast VREF recovers from a
+disturbance after the preset.
 
 Comparator and mirror outputs (``comp``)
 ----------------------------------------
