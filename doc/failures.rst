@@ -46,6 +46,11 @@ Current generator (vc_bias)
   0.5 V at slow_cold the logic floats with no device above threshold. A narrower, longer NMOS in
   the stack held FAULT until 0.66 V at fast_hot but made the 100 us ramp stop with "timestep too
   small", and was taken back. Both stay open.
+- **Iref lags a 10 us supply ramp.** In ``startup_ramp`` VR was 4 to 5 % below its final value
+  0.5 to 1.3 us after the supply reached 1.1 V at slow_cold, and still 8 % below 3 us after it
+  reached 1.3 V at fast_hot. The cause is not found yet. The voice-detect run at fast_hot then
+  stopped with "timestep too small" at node VDD 3.2 us after the ramp, while CLK was running.
+
 - **The OTA has a systematic offset of -3.0 mV at tt and -4.8 mV at fast_hot,** because the NMOS
   mirror's diode side sits at 0.18 V and its output (NG) at 0.25 to 0.36 V. Longer mirror devices
   halved it and cost 8 ° of phase margin. It is kept, and it lowers Iref by 0.7 to 1 %.
