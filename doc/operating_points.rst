@@ -3,8 +3,8 @@ Headroom at the extremes
 
 The margins below come from the operating points of the block benches (schematic), read while
 the blocks were designed: ``bias`` for the current generator and ``comp`` for the comparator and
-the mirror outputs, with ramp A held at VREFC. They are not re-measured by CI, and the comparator's figures were taken with a draft of
-vc_bias that differs from the final one in its start-up and device comments only. A margin is the
+the mirror outputs, with ramp A held at VREFC. They are not re-measured by CI. The comparator's figures were taken with the previous vc_bias
+(the NMOS-input OTA driving VBP), so its bias currents may differ slightly from the present ones. A margin is the
 device's VDS (or VSD) less its saturation voltage from the model.
 
 Current generator (``bias``)
