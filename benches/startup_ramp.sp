@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 
 * PERFORMANCE MODE
-tran 1n 20u 0 1n
+tran 1n 16.6u 0 1n
 wrdata startup_ramp_hi.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
 destroy all
 
