@@ -19,8 +19,9 @@ XCA6 RAMPA GA SA6 VDD sg13_lv_pmos w=2u l=1u
 XCA7 RAMPA GA SA7 VDD sg13_lv_pmos w=2u l=1u
 
 * RAMP A MODE SWITCH
-XTNA GA MODEI VBPC VSS sg13_lv_nmos w=0.5u l=0.13u  ; small transmission gate, DC path only
-XTPA GA MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
+XTNA GAS MODEI VBPC VSS sg13_lv_nmos w=0.5u l=0.13u  ; small transmission gate, DC path only
+XTPA GAS MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
+XGRA GA GAS VSS rhigh w=0.5u l=100u b=14  ; about 4.3 Mohm, lowers GA slowly so the switched units leave triode without kicking VBP and VBPC
 XPUA GA MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP A CAPACITOR AND RESET
@@ -47,8 +48,9 @@ XCB6 RAMPB GB SB6 VDD sg13_lv_pmos w=2u l=1u
 XCB7 RAMPB GB SB7 VDD sg13_lv_pmos w=2u l=1u
 
 * RAMP B MODE SWITCH
-XTNB GB MODEI VBPC VSS sg13_lv_nmos w=0.5u l=0.13u  ; small transmission gate, DC path only
-XTPB GB MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
+XTNB GBS MODEI VBPC VSS sg13_lv_nmos w=0.5u l=0.13u  ; small transmission gate, DC path only
+XTPB GBS MODEIB VBPC VDD sg13_lv_pmos w=0.5u l=0.13u
+XGRB GB GBS VSS rhigh w=0.5u l=100u b=14  ; about 4.3 Mohm, lowers GB slowly so the switched units leave triode without kicking VBP and VBPC
 XPUB GB MODEI VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; turns the six cascodes off in voice-detect mode
 
 * RAMP B CAPACITOR AND RESET

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, Device, Floorplan, Group  # noqa: E402
+from draw import WIRE, Block, Device, Floorplan, Group  # noqa: E402
 
 N, P = "nmos", "pmos"
 PORTS = ["VDD", "VSS", "VBP", "VBPC", "MODEI", "MODEIB", "RSTA", "RSTB", "RAMPA", "RAMPB"]
@@ -44,17 +44,17 @@ direct = [f"S{side}{index}" for side, index in order]
 # MODE SWITCHES AND RESETS
 switches_p = [
     Group(P, "VDD", [
-        Device("XTPA", "0.5u", 0.13, 1, ["GA", "VBPC"], "MODEIB"),
+        Device("XTPA", "0.5u", 0.13, 1, ["GAS", "VBPC"], "MODEIB"),
         Device("XPUA", "0.5u", 0.13, 1, ["GA", "VDD"], "MODEI"),
         Device("XPUB", "0.5u", 0.13, 1, ["GB", "VDD"], "MODEI"),
-        Device("XTPB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEIB"),
+        Device("XTPB", "0.5u", 0.13, 1, ["GBS", "VBPC"], "MODEIB"),
     ], shift=86.0),
 ]
 switches_n = [
     Group(N, "VSS", [
         Device("XRSA", "1.4u", 0.13, 1, ["RAMPA", "VSS"], "RSTA"),
-        Device("XTNA", "0.5u", 0.13, 1, ["GA", "VBPC"], "MODEI"),
-        Device("XTNB", "0.5u", 0.13, 1, ["GB", "VBPC"], "MODEI"),
+        Device("XTNA", "0.5u", 0.13, 1, ["GAS", "VBPC"], "MODEI"),
+        Device("XTNB", "0.5u", 0.13, 1, ["GBS", "VBPC"], "MODEI"),
         Device("XRSB", "1.4u", 0.13, 1, ["RAMPB", "VSS"], "RSTB"),
     ], shift=86.0),
 ]
@@ -150,6 +150,29 @@ y_vss = y_row_bottom + UNIT / 2
 x_vss = plan.columns["VSS"]
 block.box("Metal5", x_tie_right, y_vss - 0.5, x_vss + 0.3, y_vss + 0.5)
 drop_to_column("VSS", y_vss, False)
+
+# MODE SWITCH RESISTORS
+# Both rhigh units stand to the right of the columns. GA (GB) reaches the top terminal over the
+# block and GAS (GBS) the bottom terminal below it, on Metal3 across the columns. The B unit sits
+# 1.5 um higher so its wires pass clear of the A terminals.
+RESISTOR = {"w": "0.5u", "l": "100u", "b": "14"}
+RESISTOR_GAP = 2.5
+TERMINAL_LOW = (0.25, -0.28)  # pad centres in the PCell's own frame
+TERMINAL_HIGH = (9.77, 101.61)
+RESISTOR_WIDTH = 10.42
+y_first_high = 1.2
+x_resistor = plan.column_right + RESISTOR_GAP
+for k, (net_high, net_low) in enumerate((("GA", "GAS"), ("GB", "GBS"))):
+    y_origin = y_first_high - TERMINAL_HIGH[1] + 1.5 * k
+    block.pcell("rhigh", RESISTOR, x_resistor, y_origin)
+    for net, (dx, dy) in ((net_high, TERMINAL_HIGH), (net_low, TERMINAL_LOW)):
+        x, y = x_resistor + dx, y_origin + dy
+        block.stack(1, 3, x, y)
+        x_column = plan.columns[net]
+        plan.extend_column(net, y)
+        block.cut(2, x_column, y)
+        block.box("Metal3", x_column - 0.15, y - WIRE / 2, x, y + WIRE / 2)
+    x_resistor += RESISTOR_WIDTH + RESISTOR_GAP
 
 plan.label_ports(PORTS)
 
