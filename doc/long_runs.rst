@@ -1,0 +1,166 @@
+Long runs outside CI
+====================
+
+These runs are too long for CI. Each has a make target, and its results are kept here, failures
+too. Every figure below is from the schematic unless it says otherwise.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the block benches ``bias``, ``comp`` and ``tff`` from
+``benches/long/crossings.toml`` at the crossings that the specification's ranges allow beside the
+three locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_1v3_cold
+     - ss
+     - 1.3
+     - -20
+     - wcs
+   * - ff_1v1_hot
+     - ff
+     - 1.1
+     - 85
+     - bcs
+   * - ss_bcs_1v1_cold
+     - ss
+     - 1.1
+     - -20
+     - bcs
+   * - ss_bcs_1v3_cold
+     - ss
+     - 1.3
+     - -20
+     - bcs
+   * - ff_wcs_1v1_hot
+     - ff
+     - 1.1
+     - 85
+     - wcs
+   * - ff_wcs_1v3_hot
+     - ff
+     - 1.3
+     - 85
+     - wcs
+
+The ``comp`` and ``tff`` runs below were made one bench and one crossing at a time with
+``signoff sim benches/long/crossings.toml BENCH --corner NAME`` on commit 81a0af7, that is with the
+previous vc_bias (NMOS-input OTA) and the previous vc_tff (113 devices). They have not been rerun
+with the present cells.
+
+.. list-table:: ``comp``, ramp A loaded by its pair, VREFC from vc_bias
+   :header-rows: 1
+
+   * - Crossing
+     - td_hi (ns)
+     - td_lo (ns)
+     - Threshold hi, lo (mV)
+     - Start voltage hi, lo (mV)
+     - Ichg hi, lo (uA)
+     - Comparator current hi, lo (uA)
+   * - ss_1v3_cold
+     - 6.22
+     - 20.6
+     - 14.1, 11.8
+     - 1.12, -0.95
+     - 2.67, 0.672
+     - 11.0, 2.59
+   * - ff_1v1_hot
+     - 3.58
+     - 7.22
+     - 9.89, 5.07
+     - 0.90, -0.72
+     - 2.68, 0.682
+     - 12.0, 3.02
+   * - ss_bcs_1v1_cold
+     - 7.00
+     - 22.2
+     - 20.0, 15.9
+     - 1.88, -0.84
+     - 2.79, 0.702
+     - 10.1, 2.42
+   * - ss_bcs_1v3_cold
+     - 5.63
+     - 17.5
+     - 19.0, 14.9
+     - 1.24, -1.13
+     - 3.32, 0.830
+     - 12.9, 3.09
+   * - ff_wcs_1v1_hot
+     - 1.84
+     - 0.71
+     - 3.42, 0.34
+     - 0.92, -0.60
+     - 2.19, 0.559
+     - 10.8, 2.70
+   * - ff_wcs_1v3_hot
+     - 0.74
+     - -2.26
+     - 1.64, -1.33
+     - 0.73, -0.81
+     - 2.60, 0.661
+     - 13.4, 3.58
+
+The comparator works at every crossing. A negative delay is an early trip, which the clamp's
+static offset gives on purpose. The delay misses the plan's budgets of 5 ns and 20 ns at the cold
+crossings with bcs passives (7.0 ns and 22.2 ns), where Iref is highest but the devices are
+slowest. These are budgets of the plan, not limits, and drift at the locked corners holds.
+
+Every ``tff`` row (toggle, hold, mode and watchdog) was met at all six crossings, at 115 to 129 s
+of CPU a run.
+
+With the present vc_bias, ``bias`` has been run at one crossing only (ss_bcs_1v1_cold, on the
+branch that brought the new generator): a phase margin of 63.0 ° in voice-detect and 64.8 ° in
+performance mode, and start_us of 0.79 us. The other five crossings of ``bias`` have not been run.
+
+Mismatch
+--------
+
+``make mismatch300`` runs ``osc_mc`` at tt with 300 samples and prints the frequency sigma with
+its 95 % interval, and the duty cycle's spread (``python3 -m meas.mismatch``). ``make
+mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0`` on every
+kit device of the other blocks, in a copy of the project under ``build/mismatch``), on the
+schematic, and prints each block's sigma. Neither has been run yet. At about 170 s of CPU a sample
+they need about 14 and 6 hours of CPU.
+
+Until then the budget below is computed from the kit's coefficients and not simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Per device
+     - Share of f sigma (%)
+   * - Mirror units, 3 in the copy into R against 8 in each output (2 um by 4 um, moderate inversion)
+     - 0.78 mV, about 0.9 % of the unit current
+     - 0.6
+   * - Comparator input pairs, two pairs averaged (8 um by 0.35 um halves, 16 um a device)
+     - 0.93 mV
+     - 0.2
+   * - OTA input pair (4 um by 4 um) and its NMOS mirror load (2 um by 8 um)
+     - 0.55 mV and 0.98 mV
+     - 0.2
+   * - Comparator load pair, counted whole
+     - 1.4 mV
+     - 0.2
+   * - rppd R and the MIM ramps
+     - 
+     - under 0.1
+
+The sum in quadrature is about 0.7 %, against the 0.995 % that 30 samples gave with the first
+circuit, so the computed budget misses a term or underrates the mirror's share.
+
+1 ms supply ramp
+----------------
+
+``make longruns`` runs ``benches/long/ramp_1ms.sp`` at slow_cold. It has not been run. A
+whole-circuit transient runs at about 25 s of CPU a simulated microsecond, so a millisecond needs
+about 7 hours of CPU on one thread. The longest ramp that has run on the whole circuit is the
+10 us ramp of ``startup_ramp``.
