@@ -90,16 +90,14 @@ XRC VREF VREFC VSS rhigh w=0.5u l=20u b=16  ; 1.1 Mohm
 XCC VREFC VSS cap_cmim w=36.5u l=36.5u  ; 2 pF against comparator kickback
 
 * REFERENCE DIODE
-* Four units carry 4/3 Iref, so VBP is a diode node in every mode and its pole sits above five
-* times the loop's unity-gain frequency.
+* Three units carry Iref, so VBP is a diode node in every mode. A fourth unit would lift the VBP
+* pole but cost 0.35 uA, which the voice-detect current budget does not have.
 XRD1 RD1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; the vc_timing unit
 XRD2 RD2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
 XRD3 RD3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XRD4 RD4 VBP VDD VDD sg13_lv_pmos w=2u l=4u
 XRK1 VBP VBPC RD1 VDD sg13_lv_pmos w=2u l=1u
 XRK2 VBP VBPC RD2 VDD sg13_lv_pmos w=2u l=1u
 XRK3 VBP VBPC RD3 VDD sg13_lv_pmos w=2u l=1u
-XRK4 VBP VBPC RD4 VDD sg13_lv_pmos w=2u l=1u
 
 * SINK
 * Weak to moderate inversion, so NG sits 0.25 to 0.37 V above VSS, well under the OTA's output
@@ -107,7 +105,6 @@ XRK4 VBP VBPC RD4 VDD sg13_lv_pmos w=2u l=1u
 XSK1 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
 XSK2 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
 XSK3 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
-XSK4 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
 
 * COPY INTO R
 XCU1 CS1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; only these three units set Iref
@@ -116,7 +113,7 @@ XCU3 CS3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
 XCK1 VR VBPC CS1 VDD sg13_lv_pmos w=2u l=1u
 XCK2 VR VBPC CS2 VDD sg13_lv_pmos w=2u l=1u
 XCK3 VR VBPC CS3 VDD sg13_lv_pmos w=2u l=1u
-XRR VR RB VSS rppd w=0.5u l=19.5u b=38  ; 400 kohm, Iref = VREF/R
+XRR VR RB VSS rppd w=0.5u l=18.52u b=38  ; 380 kohm, Iref = VREF/R, centred on the extracted ramps
 
 * BENCH PROBES
 VSENSE RB VSS 0
@@ -139,7 +136,7 @@ XCN NG VSS cap_cmim w=45u l=45u  ; 3 pF
 * VBPC is clamped one NMOS VGS above VSS, because cascodes pinched by a VBPC still at VDD let
 * the sink drag VBP far below its final value.
 XVT VBT VBT VDD VDD sg13_lv_pmos w=4u l=1u  ; the device vc_comp copies
-XVX VBT VBPC VSS rppd w=0.5u l=17u b=23  ; 218 kohm, tracks R
+XVX VBT VBPC VSS rppd w=0.5u l=16.15u b=23  ; 207 kohm, tracks R
 XNO1 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u  ; three sink units, Iref
 XNO2 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
 XNO3 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
@@ -157,10 +154,11 @@ XQG2 QGM ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * PRESET
 * START presets NG to the voltage of eight sink units fed by an rppd current. The preset lands
 * at 1.13 to 1.37 times the final sink current over the corners and crossings, so the OTA trims
-* from just above instead of slewing its MIM. Twice the sink's size charges the MIM in 0.2 to
-* 0.4 us. NG is switched to the diode, never VBP, so the sense below sees only the real current.
+* from just above instead of slewing its MIM. Nearly three times the sink's size charges the
+* MIM in 0.2 to 0.4 us. NG is switched to the diode, never VBP, so the sense below sees only
+* the real current.
 XNS NST STARTB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNR NST NGP VSS rppd w=0.5u l=21.1u b=21  ; 243 kohm
+XNR NST NGP VSS rppd w=0.5u l=20.05u b=21  ; 231 kohm, tracks R
 XND1 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u  ; sink unit
 XND2 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
 XND3 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
