@@ -51,6 +51,12 @@ Current generator (vc_bias)
   reached 1.3 V at fast_hot. The cause is not found yet. The voice-detect run at fast_hot then
   stopped with "timestep too small" at node VDD 3.2 us after the ramp, while CLK was running.
 
+- **The voice-detect current passed 9 uA once R was centred on the extracted ramps.** With four
+  diode units (4/3 Iref) and R 4.5 % shorter, ``osc`` at tt gave 24.86 uA and 9.13 uA (a scratch
+  copy of the project, ``signoff sim``). With R unchanged the current held (8.76 uA) but the
+  frequency fell to 2.888 MHz, under the specification's 2.918 MHz. Fix: three diode units
+  (Iref), which cost 2 ° of phase margin (62.7 ° at tt in voice-detect mode), and R 5 % shorter.
+  ``osc`` at tt then gave 24.63 uA and 8.82 uA, and 3.030 MHz and 0.7707 MHz.
 - **The OTA has a systematic offset of -3.0 mV at tt and -4.8 mV at fast_hot,** because the NMOS
   mirror's diode side sits at 0.18 V and its output (NG) at 0.25 to 0.36 V. Longer mirror devices
   halved it and cost 8 ° of phase margin. It is kept, and it lowers Iref by 0.7 to 1 %.
@@ -107,13 +113,17 @@ Whole circuit
 - **The oscillator stops for good after a slow start at slow_cold.** In ``startup``, with a 10 us
   supply ramp, EN high and a 100 ns EN-low pulse at 5 us, CLK rises once at about 0.6 V of supply,
   stays high while the supply climbs, falls near 0.99 V (the watchdog's hold) and never starts
-  again, with EN still high. The same case runs at tt and fast_hot. The cause is not found yet;
-  the deck saves only CLK, EN, MODE and the supply. The miss stays as the row ``startup_ramp``
-  in ``signoff/pending``.
+  again, with EN still high. The same case runs at tt and fast_hot. The cause was the first
+  current generator, which could sit at zero current with BIASOK high (R27). Fix: the present
+  vc_bias, whose FAULT node reads zero current as not OK. ``startup_ramp`` now oscillates in both
+  modes at tt and slow_cold. At fast_hot its voice-detect run stops in ngspice with "timestep too
+  small" about 3 us after the ramp while CLK runs, so the row stays in ``signoff/pending``.
 - **Start-up settles over about 10 us.** While the start-up runs, the precharge divider sets
   VREF to about 0.331·VDD instead of 0.35·VDD, because its switches add a few kohm to its upper
   leg. VREFC leaves start-up some 20 mV low and then recovers through its series rhigh, so the
   frequency creeps by about 1 % over the first 10 us. The settling rows still hold at 20 us.
+  Fix: the present vc_bias counts its precharge switches in the string's ratio (see the current
+  generator's notes above).
 - **The sign-off takes 78 minutes on 8 cores,** against an aim of 30. A whole-circuit transient
   runs at about 25 s a simulated microsecond, because the PSP model costs about 6 us for each
   transistor at each Newton iteration and the step is held to 1 ns. Windows were shortened
@@ -176,3 +186,6 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   about 3.1 % (ramp bench, 1.122 pF against 1.088 pF), RAMPA gains 7.5 fF more in vc_comp, and
   the comparator delay grows by about 1.3 ns. The rppd resistor that sets Iref in vc_bias was
   centred on the schematic's ramp capacitance and has to be centred again on the extracted one.
+  Fix: R is 5 % shorter (380 kohm), and the start-up resistor and the cascode bias resistor
+  with it. ``osc`` at tt then gave 3.030 MHz and 0.7707 MHz (a scratch copy of the project at
+  this change, ``signoff sim``).
