@@ -55,7 +55,8 @@ Current generator (vc_bias)
   diode units (4/3 Iref) and R 4.5 % shorter, ``osc`` at tt gave 24.86 uA and 9.13 uA (a scratch
   copy of the project, ``signoff sim``). With R unchanged the current held (8.76 uA) but the
   frequency fell to 2.888 MHz, under the specification's 2.918 MHz. Fix: three diode units
-  (Iref), which cost 2 ° of phase margin (62.7 ° at tt in voice-detect mode), and R 5 % shorter.
+  (Iref), which cost about 3 ° of phase margin (62.7 ° at tt in voice-detect mode), and R 5 %
+  shorter.
   ``osc`` at tt then gave 24.63 uA and 8.82 uA, and 3.030 MHz and 0.7707 MHz.
 - **The OTA has a systematic offset of -3.0 mV at tt and -4.8 mV at fast_hot,** because the NMOS
   mirror's diode side sits at 0.18 V and its output (NG) at 0.25 to 0.36 V. Longer mirror devices
