@@ -81,14 +81,17 @@ is run with ``signoff sim`` while designing.
        the mirror's headroom beyond the locked corners.
      - serious
      - Size for those crossings, and run each block's shortest bench there outside CI.
-     - The crossings run comes with the corners stage.
+     - ``make crossings`` (``benches/long/crossings.toml``), recorded in ``doc/long_runs.rst``.
+       ``comp`` and ``tff`` ran at all six crossings with the previous vc_bias and vc_tff, and
+       ``bias`` at one crossing with the present vc_bias. The rest has not been run.
    * - R10
      - osc_mc with 30 seeds. With the pair coefficients and the shared load the computed sigma is
        about 0.9 %, and a 30-sample sigma reads above 1 % one time in five.
      - serious
      - Mirror units at least 2 um wide, separate instances for matched units, sigma aimed at
        0.75 %.
-     - ``osc_mc`` in CI. The 300-sample run comes with the corners stage.
+     - ``osc_mc`` in CI. The 300-sample run (``make mismatch300``) and the per-block budget
+       (``make mismatch-budget``) have not been run yet (``doc/long_runs.rst``).
    * - R11
      - slow_cold. The OTA's tail alone slews 1 to 1.4 pF of mirror gates in 1.7 to 2.7 us.
      - serious
@@ -97,8 +100,8 @@ is run with ``signoff sim`` while designing.
    * - R12
      - About 120 whole-circuit transients a CI run.
      - serious
-     - One drift deck a corner, modechg as short runs, maximum step near 1 ns, only measured
-       nodes saved.
+     - One drift deck a corner, modechg as one run in both directions, the disables and the
+       supply ramp in benches of their own, maximum step near 1 ns, only measured nodes saved.
      - CI wall time, and the per-bench table in ``doc/bench_times.rst``.
    * - R13
      - The switch's Ron·Ichg and charge-injection budgets cannot both hold.
@@ -120,7 +123,7 @@ is run with ``signoff sim`` while designing.
      - Resetting the flip-flop on EN's fall leaves a sub-ns CLK high time.
      - minor
      - The bias runs on ENI = EN or Q, so the oscillator stops at Q's next fall.
-     - ``modechg`` disables count in ``min_pulse_pct``.
+     - ``disable`` (EN falls in each mode), own row ``disable_min_pulse``.
    * - R17
      - Flip-flops of vc_ctrl leak a few nA in standby.
      - minor
@@ -140,12 +143,14 @@ is run with ``signoff sim`` while designing.
      - slow_cold, EN step. About 2 pF of mirror gates slewed by a 0.42 uA tail takes 3.3 us.
      - serious
      - The start-up presets VBP until Iref passes half its value, VBP within 20 mV 1 us after ENI.
+       Replaced by R23, since a preset on VBP breaks the specified loop (R22).
      - ``bias`` at slow_cold and fast_hot in both modes (``vbp_settle_us``).
    * - R21
      - Kind models runs no DRC or LVS on the drawn blocks.
      - minor
      - Each drawn block gets its own configuration of kind analog.
-     - Comes with the layout stage.
+     - ``signoff/vc_comp.toml`` and ``signoff/vc_timing.toml`` (DRC, LVS, extraction, one row
+       each), and the fault ``layout_gates``, which LVS catches.
    * - S1
      - slow_cold, EN high, VDD ramps over 1 ms. BIASOK ends hold near 0.55 V while the comparator
        is starved. OUT rises, Q goes to 1, the new ramp passes VREFC before OUT has returned, and
@@ -234,9 +239,9 @@ Changes after the review
      - fast_hot. VBP sits at 0.91 V, and a PMOS-input OTA with its gates at VREF (0.455 V) keeps
        its pair saturated only up to about VREF + VT, so it cannot drive VBP there.
      - serious
-     - vc_bias uses an NMOS-input OTA with loads at a mirror unit's current density. This departs
-       from the specification's PMOS-input OTA, so it stays open in ``signoff/pending``. The change
-       has not had a review of its own yet.
+     - vc_bias used an NMOS-input OTA with loads at a mirror unit's current density. This departed
+       from the specification's PMOS-input OTA. It is replaced by the specified generator, whose
+       review is the second round above.
      - ``bias`` (``pm_deg``, ``start_us``, ``ota_offset_mv``) at every corner.
    * - A2
      - Whole-circuit transients stopped with "timestep too small" at fast edges, and the
@@ -245,3 +250,20 @@ Changes after the review
      - Tighter timestep control and a 1 Tohm shunt on every node, in ``[spice]`` of the
        configuration (``doc/bench_options.rst``).
      - Every whole-circuit bench.
+   * - A3
+     - tt, voice-detect mode. With R centred on the extracted ramps, the diode branch at 4/3 Iref
+       took the supply current to 9.13 uA against 9 uA.
+     - serious
+     - Three diode units carry Iref, the low end of the plan's range, and the NG MIM stays at 3 pF.
+     - ``osc`` (``idd_lo_ua``) at tt, ``bias`` (``pm_deg``) at every corner.
+   * - A4
+     - fast_hot, a change to performance mode. The cascode gates GA and GB are tied from VDD to
+       VBPC at once, and the first half period runs 40.4 % of the period.
+     - serious
+     - An rhigh of about 4.3 Mohm between each mode switch and GA (GB) in vc_timing, drawn.
+     - ``modechg`` (``mode_min_pulse``) at every corner, ``signoff/vc_timing.toml``.
+   * - A5
+     - Every OUT edge cost the whole-circuit transient 60 to 130 steps of a few ps inside vc_tff.
+     - minor
+     - vc_tff with 81 devices, cross-coupled NOR phases and long-channel keepers.
+     - ``tff`` and ``stall`` rows at every corner; ``doc/bench_options.rst``.
