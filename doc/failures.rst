@@ -106,7 +106,13 @@ Whole circuit
   about 4.3 Mohm (w=0.5u l=100u b=14) between each mode transmission gate and GA (GB) in a
   scratch copy of vc_timing, the whole ``modechg`` bench at fast_hot gave 46.5 % and a settling of
   0.0007 %. The first half period after the change then runs long (134 %), and the dip that
-  remains is about 15 mV on VBP. The fix belongs in vc_timing and is not applied here.
+  remains is about 15 mV on VBP. Fix: the resistor is now in vc_timing (XGRA, XGRB) and drawn
+  beside the columns of its layout. With vc_timing and vc_comp taken from their extracted
+  layout, ``signoff sim`` of ``modechg`` at tt gave 49.3 % and a settling of 0.0025 %. At
+  fast_hot the same run stopped with "timestep too small" at node VDD at 14.09 us, in
+  voice-detect mode after the fifth change. Up to there it held two of the three changes to
+  performance mode, and its shortest pulse was 47.7 %, the fourth whole half period after the
+  change at 5.31 us (the first three ran 140, 65 and 50 %). The whole fast_hot bench is still to be run to its end.
 - **Relaxed step control stops at regenerative edges.** Without ``chgtol=1e-16``, or with a
   maximum step of 5 or 10 ns, osc_mc at tt stopped with "timestep too small" at node VDD at the
   first comparator trips (0.45 to 1.06 us) or at the bias sense's snap (0.36 us), with either
