@@ -9,11 +9,11 @@ VSUP VSUP 0 {vdd}
 VDDX VDDX 0 {vdd}
 VEN ENS 0 pwl(0 0 0.2u 0 0.201u {vdd})
 VMODE MODES 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 5.31u 0 5.311u {vdd} 6.73u {vdd} 6.731u 0
-+ 8.12u 0 8.121u {vdd} 9.5u {vdd} 9.501u 0 35u 0 35.001u {vdd})
++ 8.12u 0 8.121u {vdd} 9.5u {vdd} 9.501u 0 37u 0 37.001u {vdd})
 Xh VSUP VDDX ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
-.tran 1n 56.5u 0 1n
+.tran 1n 59u 0 1n
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ VMODE MODES 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
 Xh VSUP VDDX ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode) i(VSUP) v(xh.xdut.vrefc) v(xh.xdut.vref) v(xh.xdut.rampa) v(xh.xdut.rampb)
-.tran 1n 16.3u 0 1n
+.tran 1n 19u 0 1n
 
 .control
 set wr_singlescale

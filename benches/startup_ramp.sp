@@ -17,14 +17,14 @@ set wr_singlescale
 set wr_vecnames
 
 * PERFORMANCE MODE
-tran 1n 16.6u 0 1n
+tran 1n 17u 0 1n
 wrdata startup_ramp_hi.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
 destroy all
 
 * VOICE-DETECT MODE
 alterparam mode = 0
 reset
-tran 1n 21.5u 0 1n
+tran 1n 22.5u 0 1n
 wrdata startup_ramp_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
 rusage time
 .endc

@@ -107,8 +107,8 @@ def clock_edges(start, stop, period, duty=0.5):
     return edges
 
 
-MODE_STEPS = [4e-6, 5.31e-6, 6.73e-6, 8.12e-6, 9.5e-6, 35e-6]
-MODECHG_END = 56.5e-6
+MODE_STEPS = [4e-6, 5.31e-6, 6.73e-6, 8.12e-6, 9.5e-6, 37e-6]
+MODECHG_END = 59e-6
 
 
 def modechg_edges(short_at, short_high):
