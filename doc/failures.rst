@@ -112,7 +112,9 @@ Whole circuit
   fast_hot the same run stopped with "timestep too small" at node VDD at 14.09 us, in
   voice-detect mode after the fifth change. Up to there it held two of the three changes to
   performance mode, and its shortest pulse was 47.7 %, the fourth whole half period after the
-  change at 5.31 us (the first three ran 140, 65 and 50 %). The whole fast_hot bench is still to be run to its end.
+  change at 5.31 us (the first three ran 140, 65 and 50 %). A scratch copy of the bench with a
+  0.5 ns maximum step ran 21 CPU minutes at fast_hot without a stop and was ended before it
+  finished, so the whole fast_hot bench is still to be run to its end.
 - **Relaxed step control stops at regenerative edges.** Without ``chgtol=1e-16``, or with a
   maximum step of 5 or 10 ns, osc_mc at tt stopped with "timestep too small" at node VDD at the
   first comparator trips (0.45 to 1.06 us) or at the bias sense's snap (0.36 us), with either
