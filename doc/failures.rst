@@ -160,6 +160,14 @@ Whole circuit
   first (0.88 us). Fix: that point alone runs with a 0.5 ns maximum step, and ``drift`` at
   slow_cold then gave 1.47 % (performance) and 1.19 % (voice-detect).
 
+- **Frequency sigma of 1.07 % over 30 samples, against 1.0 %** (``osc_mc`` at tt on the extracted
+  core, in the clean-clone run of ``.ci/run`` recorded in ``doc/bench_times.rst``; 95 % interval
+  0.85 to 1.43 %). The first circuit gave 0.995 %. The computed budget in ``doc/long_runs.rst``
+  comes to about 0.7 % and is led by the mirror units, so it misses a term or underrates one.
+  No fix yet: the per-block budget (``make mismatch-budget``) has to show which block carries the
+  excess before the units are resized, and the row stands in ``signoff/pending``. This is the
+  first recorded attempt on the present design.
+
 Layout (vc_comp, vc_timing)
 ---------------------------
 
