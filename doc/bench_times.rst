@@ -1,11 +1,13 @@
 Bench times
 ===========
 
-The times below come from one whole ``signoff run signoff/vitalclock.toml`` in the work tree on
-8 cores, with every core busy for most of the run. Each is the wall time of one ngspice run,
-from the time its deck was written to the last write of its log, so it includes the waiting
-that the other runs caused. CPU time was not recorded separately. The simulated time is the sum
-of the transient stop times of the deck.
+The times below come from one whole run of ``.ci/run`` in a fresh clone of commit 9f3dd37, with
+an empty HOME and a copy of shared/ beside it, on 8 cores. Each is the wall time of one ngspice
+run, from the time its deck was written to the last write of its log. Every ngspice run is one
+thread and signoff ran at most eight at once, so the wall time of a run stands for its CPU time.
+For the last 20 minutes of the run up to three other single-thread simulations shared the
+machine. The simulated time is the sum of the transient stop times of the deck. Every
+whole-circuit run uses vc_comp and vc_timing extracted from their layout.
 
 .. list-table::
    :header-rows: 1
@@ -15,50 +17,79 @@ of the transient stop times of the deck.
      - Simulated time a run (us)
      - Wall time a run, mean (min)
      - Wall time a run, longest (min)
-   * - osc
-     - 3
-     - 23
-     - 10.5
-     - 11.4
-   * - drift
-     - 3
-     - 75 (5 runs of 15)
-     - 36.6
-     - 43.3
+     - Wall time, all runs (min)
    * - osc_mc
      - 30
-     - 7.5
-     - 5.7
-     - 7.0
+     - 6.8
+     - 4.5
+     - 5.2
+     - 135
+   * - drift
+     - 3
+     - 79 (5 runs of 15.8)
+     - 38.4
+     - 42.8
+     - 115
    * - startup
      - 3
-     - 72 (3 runs)
-     - 32.5
-     - 35.7
+     - 50.3 (2 runs)
+     - 23.0
+     - 25.7
+     - 69
    * - modechg
      - 3
-     - 85 (4 runs)
-     - 35.2
-     - 37.9
+     - 59
+     - 21.3
+     - 26.6
+     - 64
+   * - startup_ramp
+     - 3
+     - 39.5 (2 runs)
+     - 15.0
+     - 16.0
+     - 45
+   * - bias
+     - 3
+     - about 125, plus two .ac sweeps
+     - 13.2
+     - 13.7
+     - 40
+   * - jitter
+     - 3
+     - 27 operating points and one .noise sweep
+     - 12.1
+     - 19.2
+     - 36
+   * - osc
+     - 3
+     - 19
+     - 7.7
+     - 8.3
+     - 23
    * - stall
      - 3
      - 12 (2 runs)
-     - 5.2
-     - 6.3
-   * - bias
+     - STALLMEAN
+     - STALLMAX
+     - STALLSUM
+   * - disable
      - 3
-     - about 10, plus two .ac sweeps
-     - 1.5
-     - 1.6
-   * - jitter
+     - 16.1 (2 runs)
+     - 7.1
+     - 8.3
+     - 21
+   * - tff
      - 3
-     - one .noise sweep
-     - 1.2
-     - 1.4
+     - about 12
+     - 2.6
+     - 2.9
+     - 8
 
-The spec check took 78 minutes in all in that run (``report.json``), and 61 minutes in a
-later run of ``.ci/run`` in a fresh clone with nothing else on the machine. Both are well over the 30 minutes that
-CI aims at, and a whole-circuit transient runs at about 25 s of wall time a simulated
-microsecond, against the 90 s a run that the plan allowed. Most of the time goes into evaluating
-about 280 PSP transistors at every step of at most 1 ns. The ``comp`` and ``tff`` block benches
-are run by ``signoff sim``; ``tff`` is also in the sign-off through its own rows.
+The simulations add up to about SUMTOTAL minutes of CPU, against the 200 minutes that a CI run
+may use, and ``.ci/run`` took CIWALL minutes of wall time against the aim of 30. The two
+drawn blocks' own configurations took about a minute each, and the planted fault
+``compensation`` reruns ``bias`` at every corner. Both aims are missed by about three times. A
+whole-circuit transient runs at about 35 to 40 s of CPU a simulated microsecond when eight runs
+share the machine (about 25 s alone), and no relaxation of the step control survived the
+comparator's trips (``doc/bench_options.rst``). On a machine with 2 cores the same run would
+not finish within CI's two hours.

@@ -168,6 +168,20 @@ Whole circuit
   excess before the units are resized, and the row stands in ``signoff/pending``. This is the
   first recorded attempt on the present design.
 
+- **Whole-circuit runs with the present vc_bias stop in ngspice at single corners.** In the
+  clean-clone run of ``.ci/run`` (commit 9f3dd37): ``modechg`` at fast_hot stopped with
+  "timestep too small" at node VDD at 35.0 us; ``startup_ramp`` at fast_hot stopped at 13.3 us;
+  the ``bias`` bench at slow_cold stopped in its 1 us ramp run (at 2.2 us) and its 100 us ramp
+  run (at 82.6 us); ``stall`` at tt and slow_cold failed its operating point, which starts from
+  the forced stuck state with the bias running, because Newton's operating point of the present
+  vc_bias fails (the ``bias`` bench takes its operating points from a pseudo-transient for the
+  same reason); and ``jitter`` fell back to transient operating points in its bisection, so its
+  fast_hot figure (4.8 %) is not trusted. ``disable`` at fast_hot found no whole CLK pulse after
+  EN fell, which has not been looked into. No fix yet. A 2 ns maximum step in the bias bench's
+  ramps got the 1 us ramp at slow_cold through (1.01 us) in a scratch copy. A pseudo-transient
+  operating point in ``stall`` did not finish in the time there was. Every affected row stands
+  in ``signoff/pending``.
+
 Layout (vc_comp, vc_timing)
 ---------------------------
 

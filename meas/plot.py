@@ -42,7 +42,7 @@ def main(data, image):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V", fontsize=8)
     axes[1].legend(fontsize=7, loc="upper right")
-    figure.suptitle("osc bench at tt (1.2 V, 27 C), schematic, from signoff run", fontsize=9)
+    figure.suptitle("osc bench at tt (1.2 V, 27 C), vc_comp and vc_timing extracted, from signoff run", fontsize=9)
     figure.tight_layout()
     Path(image).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(image)

@@ -44,46 +44,51 @@ READY comes with the control logic, which is not built yet.
 
 ## Results
 
-All figures are from the schematic, made by one whole `signoff run signoff/vitalclock.toml` in
-the work tree (tt is 1.2 V and 27 C, slow_cold ss at 1.1 V and -20 C with wcs passives, fast_hot ff
-at 1.3 V and 85 C with bcs passives). The startup figures at slow_cold were printed by running the
-bench's measurement again on that run's waveforms, after the measurement learnt to report a
-stopped oscillator as `ramp_osc_ok = 0` instead of failing. The vc_tff rows come from
-`signoff sim signoff/vitalclock.toml tff`, whose rows were added after that run.
+The figures come from one whole run of `.ci/run` in a fresh clone of commit 9f3dd37 on 8 cores
+(`doc/bench_times.rst`). Every whole-circuit figure comes from vc_comp and vc_timing extracted
+from their layout (capacitance only), with vc_bias and vc_tff as schematics. tt is 1.2 V and 27 C,
+slow_cold ss at 1.1 V and -20 C with wcs passives, fast_hot ff at 1.3 V and 85 C with bcs
+passives. "stops" means that ngspice stopped with "timestep too small", so the corner has no
+figure.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Frequency, performance mode (MHz) | 2.918 to 3.226 at tt | 3.068 | | | met |
-| Frequency, voice-detect mode (MHz) | 0.7296 to 0.8064 at tt | 0.7727 | | | met |
-| Oscillates within 30 %, performance (MHz) | 2.150 to 3.994 | 3.068 | 2.542 | 3.743 | met |
-| Oscillates within 30 %, voice-detect (MHz) | 0.5376 to 0.9984 | 0.7727 | 0.6399 | 0.9519 | met |
-| Drift over V and T, performance (%) | at most 3 | 1.38 | no figure | 1.64 | pending |
-| Drift over V and T, voice-detect (%) | at most 3 | 1.01 | no figure | 0.82 | pending |
-| Frequency sigma/mean, 30 mismatch samples | at most 1.0 % | 0.995 % | | | met |
-| Duty cycle, performance (%) | 47 to 53 | 49.97 | 49.97 | 49.98 | met |
-| Duty cycle, voice-detect (%) | 47 to 53 | 49.99 | 49.99 | 49.99 | met |
-| First full-swing edge after EN, performance (us) | at most 5 | 0.26 | 0.32 | 0.23 | met |
-| First full-swing edge after EN, voice-detect (us) | at most 5 | 0.58 | 0.72 | 0.52 | met |
-| Worst period from 20 us after EN, performance (%) | at most 2 | 0.021 | 0.025 | 0.004 | met |
-| Worst period from 20 us after EN, voice-detect (%) | at most 2 | 0.015 | 0.018 | 0.004 | met |
-| Worst period from 20 us after a mode change (%) | at most 2 | 0.005 | 0.007 | 0.0004 | met |
-| Shortest CLK pulse across mode changes and disables (% of the performance period) | at least 40 | 40.6 | 41.5 | 40.4 | met |
-| Supply current, performance (uA) | at most 25 at tt | 21.6 | 16.5 | 28.9 | met |
-| Supply current, voice-detect (uA) | at most 9 at tt | 7.17 | 5.49 | 9.88 | met |
-| Supply current, voice-detect, stretch (uA) | at most 5 at tt | 7.17 | | | missed (stretch) |
-| Standby current, EN low (nA) | 50 at tt (plan) | 7.8 | 0.5 | 363 | |
-| Current generator phase margin (deg) | at least 45 | 61.0 | 59.9 | 62.8 | met |
-| Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.19 | 1.21 | 0.17 | met |
-| Period jitter, estimate from .noise (%) | below 0.05, stretch | 0.025 | 0.018 | 0.031 | met (stretch) |
-| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | 1.67 | 2.62 | 1.00 | met |
-| Stop after EN low from the stuck state (us) | at most 5 (own row) | 0.95 | 1.60 | 0.51 | met |
-| Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 | 0 | 1 | pending |
+| Frequency, performance mode (MHz) | 2.918 to 3.226 at tt | 3.028 | | | met |
+| Frequency, voice-detect mode (MHz) | 0.7296 to 0.8064 at tt | 0.7706 | | | met |
+| Oscillates within 30 %, performance (MHz) | 2.150 to 3.994 | 3.028 | 2.515 | 3.684 | met |
+| Oscillates within 30 %, voice-detect (MHz) | 0.5376 to 0.9984 | 0.7706 | 0.6407 | 0.9438 | met |
+| Drift over V and T, performance (%) | at most 3 | 1.92 | 1.97 | 2.17 | met |
+| Drift over V and T, voice-detect (%) | at most 3 | 1.45 | 1.61 | 1.10 | met |
+| Frequency sigma/mean, 30 mismatch samples | at most 1.0 % | 1.07 % | | | missed, pending |
+| Duty cycle, performance (%) | 47 to 53 | 49.86 | 49.85 | 49.87 | met |
+| Duty cycle, voice-detect (%) | 47 to 53 | 49.94 | 49.94 | 49.94 | met |
+| First full-swing edge after EN, performance (us) | at most 5 | 0.86 | 1.31 | 0.63 | met |
+| First full-swing edge after EN, voice-detect (us) | at most 5 | 1.29 | 1.83 | 0.96 | met |
+| Worst period from 20 us after EN, performance (%) | at most 2 | 0.0015 | 0.0037 | 0.00003 | met |
+| Worst period from 20 us after EN, voice-detect (%) | at most 2 | 0.0016 | 0.0031 | 0.00007 | met |
+| Worst period from 20 us after a mode change (%) | at most 2 | 0.0007 | 0.0024 | stops | pending |
+| Shortest CLK pulse across mode changes (% of the performance period) | at least 40 | 49.8 | 49.4 | stops | pending |
+| Supply current, performance (uA) | at most 25 at tt | 24.63 | 19.40 | 32.84 | met |
+| Supply current, voice-detect (uA) | at most 9 at tt | 8.82 | 6.94 | 12.26 | met |
+| Supply current, voice-detect, stretch (uA) | at most 5 at tt | 8.82 | | | missed (stretch) |
+| Standby current, EN low (nA) | 50 at tt (plan) | 11.1 | 0.9 | 396 | |
+| Current generator phase margin (deg) | at least 45 | 62.7 | 63.0, run voided | 63.3 | pending |
+| Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.70 | stops | 0.54 | pending |
+| Period jitter, estimate from .noise (%) | below 0.05, stretch | 0.025 | 0.018 | 4.8, not trusted | stretch |
+| Shortest CLK pulse when EN falls (own row) | at least 40 | 49.9 | 49.8 | no pulse found | pending |
+| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | no operating point | no operating point | STALLFH | pending |
+| Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 | 1 | stops | pending |
 | vc_tff toggle, hold, mode and watchdog checks | 1 each (own rows) | 1 | 1 | 1 | met |
+| Comparator delay, performance mode, vc_comp alone, extracted (ns) | 0 to 15 (own row) | 7.26 | 11.01 | 2.54 | met |
+| Ramp current over reference current, vc_timing alone, extracted | 2.6 to 2.733 (own row) | 2.651 | 2.650 | 2.649 | met |
 | Model against transistors, control logic | | | | | not built, pending |
 
 The supply currents at slow_cold and fast_hot are shown for information; the specification holds
 them at tt only. `doc/osc_tt.png` shows CLK, both ramps and VREFC over three periods in each mode
 from the same tt osc run. It is generated by `python3 -m meas.plot` (also run by `make sim`).
+The layouts below are drawn by `layout/plot.py` (`make layout-plots`).
+
+![vc_comp layout](doc/vc_comp_layout.png) ![vc_timing layout](doc/vc_timing_layout.png)
 
 ![CLK and ramps at tt](doc/osc_tt.png)
 
