@@ -69,9 +69,9 @@ whole-circuit run uses vc_comp and vc_timing extracted from their layout.
    * - stall
      - 3
      - 12 (2 runs)
-     - STALLMEAN
-     - STALLMAX
-     - STALLSUM
+     - 10.4
+     - 27.1
+     - 31
    * - disable
      - 3
      - 16.1 (2 runs)

@@ -175,10 +175,12 @@ Whole circuit
   run (at 82.6 us); ``stall`` at tt and slow_cold failed its operating point, which starts from
   the forced stuck state with the bias running, because Newton's operating point of the present
   vc_bias fails (the ``bias`` bench takes its operating points from a pseudo-transient for the
-  same reason); and ``jitter`` fell back to transient operating points in its bisection, so its
+  same reason), and at fast_hot CLK did not start stuck high; and ``jitter`` fell back to transient operating points in its bisection, so its
   fast_hot figure (4.8 %) is not trusted. ``disable`` at fast_hot found no whole CLK pulse after
-  EN fell, which has not been looked into. No fix yet. A 2 ns maximum step in the bias bench's
-  ramps got the 1 us ramp at slow_cold through (1.01 us) in a scratch copy. A pseudo-transient
+  EN fell, which has not been looked into. No fix yet. With a 2 ns maximum step in both ramp runs, the
+  bias bench at slow_cold ran to its end in a scratch copy (``signoff sim``, schematic vc_bias):
+  63.0 ° and a start of 1.01 us. That change has not been run at the other corners or under the
+  planted fault yet, so it is not in the bench. A pseudo-transient
   operating point in ``stall`` did not finish in the time there was. Every affected row stands
   in ``signoff/pending``.
 

@@ -76,7 +76,7 @@ figure.
 | Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.70 | stops | 0.54 | pending |
 | Period jitter, estimate from .noise (%) | below 0.05, stretch | 0.025 | 0.018 | 4.8, not trusted | stretch |
 | Shortest CLK pulse when EN falls (own row) | at least 40 | 49.9 | 49.8 | no pulse found | pending |
-| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | no operating point | no operating point | STALLFH | pending |
+| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | no operating point | no operating point | not stuck at the start | pending |
 | Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 | 1 | stops | pending |
 | vc_tff toggle, hold, mode and watchdog checks | 1 each (own rows) | 1 | 1 | 1 | met |
 | Comparator delay, performance mode, vc_comp alone, extracted (ns) | 0 to 15 (own row) | 7.26 | 11.01 | 2.54 | met |
