@@ -85,10 +85,10 @@ whole-circuit run uses vc_comp and vc_timing extracted from their layout.
      - 2.9
      - 8
 
-The simulations add up to about SUMTOTAL minutes of CPU, against the 200 minutes that a CI run
-may use, and ``.ci/run`` took CIWALL minutes of wall time against the aim of 30. The two
+The simulations add up to about 610 minutes of CPU, against the 200 minutes that a CI run
+may use, and ``.ci/run`` took 99.8 minutes of wall time (5,987 s, with 37,255 s of user CPU) against the aim of 30. The two
 drawn blocks' own configurations took about a minute each, and the planted fault
-``compensation`` reruns ``bias`` at every corner. Both aims are missed by about three times. A
+``compensation`` reran ``bias`` at every corner in 14 minutes. Both aims are missed by about three times. A
 whole-circuit transient runs at about 35 to 40 s of CPU a simulated microsecond when eight runs
 share the machine (about 25 s alone), and no relaxation of the step control survived the
 comparator's trips (``doc/bench_options.rst``). On a machine with 2 cores the same run would
