@@ -85,7 +85,7 @@ whole-circuit run uses vc_comp and vc_timing extracted from their layout.
      - 2.9
      - 8
 
-The simulations add up to about 610 minutes of CPU, against the 200 minutes that a CI run
+The simulations add up to about 620 minutes of CPU, against the 200 minutes that a CI run
 may use, and ``.ci/run`` took 99.8 minutes of wall time (5,987 s, with 37,255 s of user CPU) against the aim of 30. The two
 drawn blocks' own configurations took about a minute each, and the planted fault
 ``compensation`` reran ``bias`` at every corner in 14 minutes. Both aims are missed by about three times. A
