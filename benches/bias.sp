@@ -155,7 +155,9 @@ alter vmode dc = $vfin
 
 * SUPPLY RAMPS WITH EN HIGH
 * Start counts from VDD at 99 % of its final value, and an Iref that is already there counts 0.
-* The 1 ms ramp is left out: at 2000 points a ramp it would run for hours.
+* The 1 ms ramp is left out: at 2000 points a ramp it would run for hours. The maximum step is
+* 2 ns in both ramps, because at 4 ns and 50 ns both stopped with "timestep too small" at
+* slow_cold.
 foreach ramp 1 100
   let tr = $ramp*1e-6
   let tend = tr + 4e-6
@@ -168,7 +170,7 @@ foreach ramp 1 100
   set tr = "$&tr"
   alter @vsup[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
   alter @ven[pwl] = [ 0 0 10n 0 $tr $vfin $tend $vfin ]
-  tran $tstep $tend 0 $tstep
+  tran $tstep $tend 0 2n
   let tavg = $tr + 3e-6
   meas tran ifin avg i(v.x1.vsense) from=$&tavg to=$tend
   let i90 = 0.9*ifin

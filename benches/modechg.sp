@@ -13,7 +13,9 @@ VMODE MODES 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 5.31u 0 5.311u {vdd} 6.73u {vdd} 6.7
 Xh VSUP VDDX ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
-.tran 1n 59u 0 1n
+* 0.5 ns maximum step, because at 1 ns ngspice stopped with "timestep too small" at 35.0 us at
+* fast_hot
+.tran 1n 59u 0 0.5n
 
 .control
 set wr_singlescale

@@ -24,7 +24,9 @@ destroy all
 * VOICE-DETECT MODE
 alterparam mode = 0
 reset
-tran 1n 22.5u 0 1n
+* 0.5 ns maximum step, because at 1 ns ngspice stopped with "timestep too small" at 13.3 us in
+* this run at fast_hot
+tran 1n 22.5u 0 0.5n
 wrdata startup_ramp_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr) v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)
 rusage time
 .endc

@@ -129,6 +129,88 @@ maximum. After that Newton iteration failed, ngspice cut the step down to about 
 converging again. The tight charge tolerance avoids this by shortening the step before such an
 edge.
 
+Which node is in trouble
+------------------------
+
+The node that ngspice names at a stop is the first node of its list that failed the convergence
+test. Every stop named one of the first nodes that no source fixes: VDD behind the harness's
+10 ohm feed, or, with the supply tied straight to VDD, the internal node of the testbench's EN
+or MODE buffer, whose input and output do not move at that time. So the failed iteration reaches
+nodes far from any switching edge, and the name does not point at the cause. The runs below were made on ``osc_mc`` at tt (6.8 us, nominal
+sample), with vc_comp and vc_timing extracted, in scratch copies of the project, several at a
+time on the 8 cores.
+
+.. list-table:: ``osc_mc`` at tt, scratch copies, ``method=gear reltol=1e-3`` in every row
+   :header-rows: 1
+
+   * - Supply in the harness
+     - Other settings, maximum step
+     - Result
+     - CPU (s)
+   * - 10 ohm feed and 100 pF (in use)
+     - ``chgtol=1e-16 trtol=5 rshunt=1e12``, 1 ns (in use)
+     - ran, f = 3.0283 MHz
+     - 291
+   * - tied to VDD
+     - the same
+     - ran, f = 3.0282 MHz
+     - 297
+   * - 10 ohm feed and 100 pF
+     - ``chgtol=1e-16 trtol=5 rshunt=1e12 reltol=1e-4``, 1 ns
+     - ran, f = 3.0279 MHz (reference)
+     - 578
+   * - tied to VDD
+     - ``trtol=7 gmin=1e-10 rshunt=1e12``, 2 ns
+     - ran, f = 3.0321 MHz (+0.14 % against the reference)
+     - 158
+   * - 10 ohm feed and 100 pF
+     - ``trtol=7 gmin=1e-10 rshunt=1e12``, 2 ns
+     - stopped at 1.18 us
+     - 24
+   * - 10 ohm feed and 100 pF
+     - ``trtol=7`` (no shunt), 2 ns
+     - stopped at 1.32 us
+     - 28
+   * - 10 ohm feed and 100 pF
+     - ``trtol=7 abstol=1e-10 vntol=1e-5 rshunt=1e12``, 2 ns
+     - stopped at 1.06 us
+     - 23
+   * - tied to VDD
+     - ``trtol=7 gmin=1e-10 rshunt=1e12``, 5 ns
+     - stopped at 2.91 us
+     - 71
+   * - tied to VDD
+     - ``trtol=7 gmin=1e-10 rshunt=1e12``, 10 ns
+     - ran, f = 3.100 MHz (+2.4 %), duty 49.17 %
+     - 137
+   * - tied to VDD
+     - ``chgtol=1e-16 trtol=5 gmin=1e-10 rshunt=1e12``, 1 ns
+     - ran, f = 3.0283 MHz
+     - 317
+   * - tied to VDD
+     - ``method=trap trtol=7 gmin=1e-10 rshunt=1e12``, 2 ns
+     - stopped at 3.25 us
+     - 69
+   * - tied to VDD
+     - ``trtol=7 abstol=1e-10 vntol=1e-5 rshunt=1e12``, 2 ns
+     - stopped at 4.56 us
+     - 115
+   * - tied to VDD
+     - ``trtol=7`` (no shunt), 2 ns
+     - stopped at 3.25 us
+     - 87
+
+With the four-segment divider of the present vc_bias the same kinds of run stopped too (1.06 to
+2.90 us). To see whether the kit's resistor model (r3_cmc, through OSDI) is the cause, the
+settings ``trtol=7 rshunt=1e12`` at 2 ns with the supply tied to VDD (stop at 1.77 us) were run
+again with chosen kit resistors replaced by plain resistors and capacitors of the same value in
+a copy of the flattened netlist: the precharge string alone ran 6.8 us, the resistors that carry
+no current stopped at 3.45 us, and every resistor of the circuit replaced stopped at 2.57 us
+(2 ns) and 4.08 us (5 ns). So the resistor model is not the cause, and a stop moves with any
+change to the netlist. No setting that is faster than the one in use ran every bench, so the
+settings stay. A run that stops at one corner gets a shorter maximum step in its deck, named
+there.
+
 Comparison against reltol=1e-4
 ------------------------------
 

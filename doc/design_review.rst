@@ -43,8 +43,8 @@ is run with ``signoff sim`` while designing.
      - serious
      - Delay budgets of 5 ns and 20 ns with a small change over V and T, weak-inversion stages,
        clamped first-stage swing.
-     - ``comp`` (``td_hi_ns``, ``td_lo_ns``) and ``drift`` at every corner. The slow_cold drift
-       run stops in ngspice and stands in ``signoff/pending``.
+     - ``comp`` (``td_hi_ns``, ``td_lo_ns``) and ``drift`` at every corner. The 1.3 V, -20 C
+       point runs with a 0.5 ns maximum step (``doc/bench_options.rst``).
    * - R4
      - Voice-detect mode. Switching mirror units at their VBP gates halves the dominant-pole
        capacitance and the margin falls to about 38°.

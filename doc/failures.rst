@@ -172,17 +172,31 @@ Whole circuit
   clean-clone run of ``.ci/run`` (commit 9f3dd37): ``modechg`` at fast_hot stopped with
   "timestep too small" at node VDD at 35.0 us; ``startup_ramp`` at fast_hot stopped at 13.3 us;
   the ``bias`` bench at slow_cold stopped in its 1 us ramp run (at 2.2 us) and its 100 us ramp
-  run (at 82.6 us); ``stall`` at tt and slow_cold failed its operating point, which starts from
+  run (at 82.6 us); ``stall`` at tt and slow_cold failed its operating point, which started from
   the forced stuck state with the bias running, because Newton's operating point of the present
   vc_bias fails (the ``bias`` bench takes its operating points from a pseudo-transient for the
-  same reason), and at fast_hot CLK did not start stuck high; and ``jitter`` fell back to transient operating points in its bisection, so its
-  fast_hot figure (4.8 %) is not trusted. ``disable`` at fast_hot found no whole CLK pulse after
-  EN fell, which has not been looked into. No fix yet. With a 2 ns maximum step in both ramp runs, the
-  bias bench at slow_cold ran to its end in a scratch copy (``signoff sim``, schematic vc_bias):
-  63.0 ° and a start of 1.01 us. That change has not been run at the other corners or under the
-  planted fault yet, so it is not in the bench. A pseudo-transient
-  operating point in ``stall`` did not finish in the time there was. Every affected row stands
-  in ``signoff/pending``.
+  same reason), and at fast_hot CLK did not start stuck high; and ``jitter`` fell back to
+  transient operating points in its bisection, so its fast_hot figure (4.8 %) is not trusted.
+  ``disable`` at fast_hot found no whole CLK pulse after EN fell. The node that ngspice names
+  says nothing about the cause (``doc/bench_options.rst``), and no faster setting ran every
+  bench. Fixes, each run with ``signoff sim`` at all three corners on a scratch copy of the
+  project with these benches and the committed cells (vc_comp and vc_timing extracted):
+
+  - ``bias``: both supply-ramp runs take a 2 ns maximum step. It ran to its end at every corner:
+    bias_pm 62.7, 63.0 and 63.3 ° and bias_start 0.70, 1.01 and 0.54 us (tt, slow_cold,
+    fast_hot). A run now takes about 21 CPU minutes instead of 13.
+  - ``stall``: the deck starts from the standby operating point (EN low) and holds the stuck
+    state (Q = 1, ramp A at 0.8 V, OUT high, both watchdog timers at zero) through ideal
+    switches from 0.1 us, while EN rises and the bias starts. They open at 2.5 us, and both
+    figures count from there.
+  - ``startup_ramp``: the voice-detect run takes a 0.5 ns maximum step, and the row is met at
+    every corner.
+  - ``disable`` at fast_hot was not a stop. The voice-detect period there is 1.06 us, CLK had
+    stopped low 0.49 us before EN fell, and the window from 1 us before EN held no whole pulse.
+    The window now starts at the second-last rise before EN falls where that is earlier, and the
+    same run gives 49.87 %. ``tests/test_benches.py`` keeps the case.
+  - ``modechg``: at a 0.5 ns maximum step it ran to its end at tt (49.78 %, 0.0009 %) and
+    slow_cold (49.44 %, 0.0011 %), but at fast_hot it stopped again, at 43.07 us.
 
 Layout (vc_comp, vc_timing)
 ---------------------------

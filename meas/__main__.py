@@ -200,30 +200,57 @@ def disable(folder):
             raise MeasurementError(f"{name}: CLK does not stop low after the disable")
         if mode == "hi":
             hi_period = 1 / frequency(t, clk, vdd / 2, off - HI_REFERENCE_SPAN, off)
-        shortest = min(shortest, min_pulse(t, clk, vdd / 2, off - PULSE_WINDOW_BEFORE, t[-1]))
+        # From 1 us before EN falls, or from the second-last rise before it if that is earlier,
+        # so that a whole period is in the window even where the slow period exceeds 1 us.
+        before = crossings(t, clk, vdd / 2, "rise")
+        before = before[before < off]
+        if len(before) < 2:
+            raise MeasurementError(f"{name}: fewer than two CLK rises before EN falls")
+        start = min(off - PULSE_WINDOW_BEFORE, float(before[-2]))
+        shortest = min(shortest, min_pulse(t, clk, vdd / 2, start, t[-1]))
     report({"min_pulse_pct": 100 * shortest / hi_period})
 
 
 def stall(folder):
     t, columns, clk, vdd = load(folder, "stall_on.dat")
-    if clk[0] < 0.9 * vdd:
-        raise MeasurementError("stall_on.dat: CLK does not start stuck high")
+    release = forcing_release(t, columns, "stall_on.dat")
+    if np.interp(release, t, clk) < 0.9 * vdd:
+        raise MeasurementError("stall_on.dat: CLK is not stuck high when the forcing opens")
     released = crossings(t, clk, vdd / 2, "fall")
+    released = released[released > release]
     if len(released) == 0:
         raise MeasurementError("stall_on.dat: CLK never leaves the stuck state")
     recover = first_edge(t, clk, vdd / 2, float(released[0]), (0.1 * vdd, 0.9 * vdd))
-    figures = {"stall_recover_us": (released[0] + recover) * 1e6}
+    figures = {"stall_recover_us": (released[0] + recover - release) * 1e6}
 
     t, columns, clk, vdd = load(folder, "stall_off.dat")
-    disable = float(crossings(t, columns["v(xh.en)"], vdd / 2, "fall")[0])
+    release = forcing_release(t, columns, "stall_off.dat")
+    if np.interp(release, t, clk) < 0.9 * vdd:
+        raise MeasurementError("stall_off.dat: CLK is not stuck high when the forcing opens")
+    disable = crossings(t, columns["v(xh.en)"], vdd / 2, "fall")
+    if len(disable) == 0:
+        raise MeasurementError("stall_off.dat: EN never falls")
+    disable = float(disable[0])
     falls = crossings(t, clk, vdd / 2, "fall")
-    if len(falls) == 0 or clk[-1] > 0.1 * vdd or len(crossings(t, clk, vdd / 2, "rise")) > 0:
+    falls = falls[falls > release]
+    rises = crossings(t, clk, vdd / 2, "rise")
+    if len(falls) == 0 or clk[-1] > 0.1 * vdd or np.count_nonzero(rises > release) > 0:
         raise MeasurementError("stall_off.dat: CLK does not stop low after EN falls")
     standby = t >= t[-1] - 1e-6
     supply = -columns["i(vsup)"]
     figures["stall_off_us"] = (falls[-1] - disable) * 1e6
     figures["stall_off_idd_na"] = window_mean(t, supply, standby) * 1e9
     report(figures)
+
+
+def forcing_release(t, columns, name):
+    """Time at which the bench's forcing switches open (v(frc) falls through 0.5)."""
+    if "v(frc)" not in columns:
+        raise MeasurementError(f"{name}: no column v(frc)")
+    opened = crossings(t, columns["v(frc)"], 0.5, "fall")
+    if len(opened) == 0:
+        raise MeasurementError(f"{name}: the forcing never opens")
+    return float(opened[0])
 
 
 def ramp_1ms(folder):

@@ -167,6 +167,22 @@ def test_disable_finds_the_short_pulse_in_either_run(tmp_path, capsys, short_mod
     assert float(figures["min_pulse_pct"]) == pytest.approx(100 * 60e-9 * F_HI, abs=0.5)
 
 
+def test_disable_slow_period_stopped_before_en_falls(tmp_path, capsys):
+    """A voice-detect period over 1 us that stops low 0.5 us before EN falls still has whole
+    pulses in the window, and the shortest is the performance-mode half period."""
+    period = 1.0613e-6
+    edges = clock_edges(0.4037e-6, 7.0e-6, period)
+    off = edges[-1] + 0.5003e-6
+    edge_file(tmp_path / "disable_lo.dat", edges, 9.5e-6, [0.2e-6, off], ((VDD, VDD), []))
+    hi = clock_edges(0.4e-6, 5.11e-6 + 1 / F_HI, 1 / F_HI)
+    stop = next(k for k in range(1, len(hi), 2) if hi[k] > 5.11e-6)
+    edge_file(tmp_path / "disable_hi.dat", hi[:stop + 1], 6.6e-6, [0.2e-6, 5.11e-6],
+              ((VDD, VDD), []))
+    benches.disable(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["min_pulse_pct"]) == pytest.approx(50, abs=0.5)
+
+
 def test_disable_missing_run_fails(tmp_path):
     disable_files(tmp_path, "hi")
     (tmp_path / "disable_lo.dat").unlink()
@@ -252,3 +268,63 @@ def test_startup_ramp_low_supply_fails(tmp_path, capsys):
     ramp_file(tmp_path / "startup_ramp_lo.dat", F_LO)
     with pytest.raises(MeasurementError, match="never reaches 99"):
         benches.startup_ramp(tmp_path)
+
+
+# STALL
+
+STALL_END = 8e-6
+STALL_RELEASE = 2.51e-6
+
+
+def stall_file(path, clk_points, en_points):
+    """A stall run: the forcing holds CLK high from 0.1 us and opens at STALL_RELEASE."""
+    times = np.unique(np.concatenate([np.arange(0, STALL_END, 5e-9), [STALL_END]]))
+    clk = np.interp(times, *zip(*clk_points))
+    en = np.interp(times, *zip(*en_points))
+    frc = np.interp(times, [0, 0.1e-6, 0.11e-6, STALL_RELEASE - 5e-9, STALL_RELEASE + 5e-9,
+                            STALL_END], [0, 0, 1, 1, 0, 0])
+    supply = np.full_like(times, -20e-9)
+    rows = ["time v(CLK) v(xh.en) v(xh.mode) v(FRC) i(VSUP)"]
+    rows += [f"{a:.12e} {b:.6e} {c:.6e} {VDD:.6e} {d:.6e} {e:.6e}"
+             for a, b, c, d, e in zip(times, clk, en, frc, supply)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+EN_ON = [(0, 0), (0.1e-6, 0), (0.101e-6, VDD), (STALL_END, VDD)]
+EN_OFF = [(0, 0), (0.1e-6, 0), (0.101e-6, VDD), (2.6e-6, VDD), (2.601e-6, 0), (STALL_END, 0)]
+STUCK = [(0, 0), (0.1e-6, 0), (0.11e-6, VDD)]
+
+
+def stall_files(folder, stuck=True):
+    start = STUCK if stuck else [(0, 0), (0.1e-6, 0)]
+    # stuck until 3.5 us, then low, and the first new full-swing edge at 3.9 us
+    on = start + [(3.5e-6, VDD), (3.501e-6, 0), (3.9e-6, 0), (3.901e-6, VDD), (4.0e-6, VDD),
+                  (4.001e-6, 0), (STALL_END, 0)]
+    # stuck until EN has been low for 0.4 us, then low for good
+    off = start + [(3.0e-6, VDD), (3.001e-6, 0), (STALL_END, 0)]
+    stall_file(folder / "stall_on.dat", on, EN_ON)
+    stall_file(folder / "stall_off.dat", off, EN_OFF)
+
+
+def test_stall_counts_from_the_release(tmp_path, capsys):
+    stall_files(tmp_path)
+    benches.stall(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["stall_recover_us"]) == pytest.approx(3.9 - 2.51, abs=0.01)
+    assert float(figures["stall_off_us"]) == pytest.approx(0.4, abs=0.01)
+    assert float(figures["stall_off_idd_na"]) == pytest.approx(20, abs=0.1)
+
+
+def test_stall_not_stuck_at_the_release_fails(tmp_path):
+    stall_files(tmp_path, stuck=False)
+    with pytest.raises(MeasurementError, match="not stuck high"):
+        benches.stall(tmp_path)
+
+
+def test_stall_without_forcing_column_fails(tmp_path):
+    stall_files(tmp_path)
+    path = tmp_path / "stall_on.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="v\\(frc\\)"):
+        benches.stall(tmp_path)
