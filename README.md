@@ -78,7 +78,7 @@ vc_bias stop in ngspice at single corners").
 | Current generator phase margin (deg) | at least 45 | 62.7 † | 63.0 † | 63.3 † | met |
 | Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.70 † | 1.01 † | 0.54 † | met |
 | Period jitter, estimate from .noise (%) | below 0.05, stretch | 0.025 | 0.018 | 4.8, not trusted | stretch |
-| Shortest CLK pulse when EN falls (own row) | at least 40 | DIS_TT † | DIS_SC † | 49.87 † | met |
+| Shortest CLK pulse when EN falls (own row) | at least 40 | 49.87 † | 49.82 † | 49.87 † | met |
 | Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | 1.62 † | 2.73 † | 0.91 † | met |
 | CLK stopped low after EN falls in the stuck state (us) | at most 5 (own row) | 0.96 † | 1.61 † | 0.52 † | met |
 | Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 † | 1 † | 1 † | met |
