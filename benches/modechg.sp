@@ -14,7 +14,11 @@ Xh VSUP VDDX ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
 * 0.5 ns maximum step, because at 1 ns ngspice stopped with "timestep too small" at 35.0 us at
-* fast_hot
+* fast_hot. At fast_hot, the one corner at 1.3 V, gmin is also raised to 100 pS, because at
+* 0.5 ns the run still stopped there, at 43.07 us. It adds at most 130 pA across a junction,
+* against a standby current of about 400 nA at that corner. The other corners keep the default
+* of 1 pS.
+.options gmin={vdd > 1.25 ? 1e-10 : 1e-12}
 .tran 1n 59u 0 0.5n
 
 .control

@@ -2,9 +2,11 @@ Simulation settings
 ===================
 
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
-table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions are the
-1.3 V, -20 C point of ``drift``, which runs with a maximum step of 0.5 ns (see below), and the
-``tff`` bench, which sets ``trtol=1`` itself.
+table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions, each named in
+its deck with the stop that it mends, are: the 1.3 V, -20 C point of ``drift`` (0.5 ns, see
+below); ``modechg`` (0.5 ns, and gmin of 100 pS at fast_hot only); the voice-detect run of
+``startup_ramp`` (0.5 ns); both supply-ramp runs of ``bias`` (2 ns); and the ``tff`` bench,
+which sets ``trtol=1`` itself.
 
 - ``chgtol=1e-16`` and ``trtol=5`` keep the step short through fast edges. Without them
   ngspice stops with "timestep too small" at node VDD (see below).

@@ -196,7 +196,12 @@ Whole circuit
     The window now starts at the second-last rise before EN falls where that is earlier, and the
     same run gives 49.87 %. ``tests/test_benches.py`` keeps the case.
   - ``modechg``: at a 0.5 ns maximum step it ran to its end at tt (49.78 %, 0.0009 %) and
-    slow_cold (49.44 %, 0.0011 %), but at fast_hot it stopped again, at 43.07 us.
+    slow_cold (49.44 %, 0.0011 %), but at fast_hot it stopped again, at 43.07 us. Three runs at
+    fast_hot were started side by side: ``trtol=1``, a 0.25 ns step, and gmin raised from 1 pS
+    to 100 pS. The last ran to its end (49.82 %, 0.0003 %) in 38 CPU minutes, and the other
+    two were ended unfinished after about 45 CPU minutes. The deck now sets gmin to 100 pS at
+    the one corner at 1.3 V (fast_hot) and to its default of 1 pS elsewhere, which are the
+    settings of the three runs above.
 
 Layout (vc_comp, vc_timing)
 ---------------------------

@@ -69,8 +69,8 @@ vc_bias stop in ngspice at single corners").
 | First full-swing edge after EN, voice-detect (us) | at most 5 | 1.29 | 1.83 | 0.96 | met |
 | Worst period from 20 us after EN, performance (%) | at most 2 | 0.0015 | 0.0037 | 0.00003 | met |
 | Worst period from 20 us after EN, voice-detect (%) | at most 2 | 0.0016 | 0.0031 | 0.00007 | met |
-| Worst period from 20 us after a mode change (%) | at most 2 | 0.0009 † | 0.0011 † | stops † | pending |
-| Shortest CLK pulse across mode changes (% of the performance period) | at least 40 | 49.78 † | 49.44 † | stops † | pending |
+| Worst period from 20 us after a mode change (%) | at most 2 | 0.0009 † | 0.0011 † | 0.0003 † | met |
+| Shortest CLK pulse across mode changes (% of the performance period) | at least 40 | 49.78 † | 49.44 † | 49.82 † | met |
 | Supply current, performance (uA) | at most 25 at tt | 24.63 | 19.40 | 32.84 | met |
 | Supply current, voice-detect (uA) | at most 9 at tt | 8.82 | 6.94 | 12.26 | met |
 | Supply current, voice-detect, stretch (uA) | at most 5 at tt | 8.82 | | | missed (stretch) |
