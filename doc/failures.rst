@@ -164,9 +164,11 @@ Whole circuit
   core, in the clean-clone run of ``.ci/run`` recorded in ``doc/bench_times.rst``; 95 % interval
   0.85 to 1.43 %). The first circuit gave 0.995 %. The computed budget in ``doc/long_runs.rst``
   comes to about 0.7 % and is led by the mirror units, so it misses a term or underrates one.
-  No fix yet: the per-block budget (``make mismatch-budget``) has to show which block carries the
-  excess before the units are resized, and the row stands in ``signoff/pending``. This is the
-  first recorded attempt on the present design.
+  The per-block budget (``make mismatch-budget``, ended at 16 to 17 samples a block, in
+  ``doc/long_runs.rst``) gives vc_bias 0.71 %, vc_comp 0.48 %, vc_timing 0.32 % and vc_tff
+  0.01 %, 0.92 % in quadrature. No fix yet: the current generator and the comparator, not the
+  mirror outputs, are the blocks to resize, and the row stands in ``signoff/pending``. This is
+  the first recorded attempt on the present design.
 
 - **Whole-circuit runs with the present vc_bias stop in ngspice at single corners.** In the
   clean-clone run of ``.ci/run`` (commit 9f3dd37): ``modechg`` at fast_hot stopped with

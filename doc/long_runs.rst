@@ -124,13 +124,54 @@ Mismatch
 --------
 
 ``make mismatch300`` runs ``osc_mc`` at tt with 300 samples and prints the frequency sigma with
-its 95 % interval, and the duty cycle's spread (``python3 -m meas.mismatch``). ``make
-mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0`` on every
-kit device of the other blocks, in a copy of the project under ``build/mismatch``), on the
-schematic, and prints each block's sigma. Neither has been run yet. At about 170 s of CPU a sample
-they need about 14 and 6 hours of CPU.
+its 95 % interval, and the duty cycle's spread (``python3 -m meas.mismatch``). It has not been
+run: at about 170 s of CPU a sample it needs about 14 hours of CPU.
 
-Until then the budget below is computed from the kit's coefficients and not simulated.
+``make mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0``
+on every kit device of the other blocks, in a copy of the project under ``build/mismatch``), on
+the schematic, and prints each block's sigma. It ran once, on commit 01040ea's cells (the cells
+of the sign-off), with the four blocks side by side and two samples at a time each, and was
+ended after 100 minutes, when 16 or 17 of the 30 samples of each block had finished. The figures
+below are computed from the finished samples (their ``post.log``), with the 95 % interval of a
+sigma from that many samples. The samples are the sign-off's first ones, seeds 1 to 17.
+
+.. list-table:: Frequency sigma/mean at tt, performance mode, mismatch in one block only
+   :header-rows: 1
+
+   * - Block with mismatch
+     - Samples
+     - Mean f (MHz)
+     - sigma/mean (%)
+     - 95 % interval (%)
+   * - vc_bias
+     - 17
+     - 3.1810
+     - 0.712
+     - 0.53 to 1.08
+   * - vc_comp
+     - 16
+     - 3.1777
+     - 0.479
+     - 0.35 to 0.74
+   * - vc_timing
+     - 16
+     - 3.1769
+     - 0.316
+     - 0.23 to 0.49
+   * - vc_tff
+     - 16
+     - 3.1784
+     - 0.008
+     - 0.006 to 0.012
+
+The sum in quadrature is 0.92 %, against 1.07 % from the sign-off's 30 samples on the extracted
+core (95 % interval 0.85 to 1.43 %), so the four shares account for the whole within their
+spread. vc_bias carries the largest share and vc_comp the next, while the computed budget below
+had the mirror units of vc_timing first: it underrates the current generator (R, the copy into
+R, the OTA's offset) and the comparator, and overrates the mirror outputs. The mean frequency on
+the schematic is about 4.7 % above the extracted core's, as in ``doc/failures.rst``.
+
+The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
 
 .. list-table::
    :header-rows: 1
