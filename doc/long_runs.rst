@@ -129,11 +129,11 @@ run: at about 170 s of CPU a sample it needs about 14 hours of CPU.
 
 ``make mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0``
 on every kit device of the other blocks, in a copy of the project under ``build/mismatch``), on
-the schematic, and prints each block's sigma. It ran once, on commit 01040ea's cells (the cells
-of the sign-off), with the four blocks side by side and two samples at a time each, and was
-ended after 100 minutes, when 16 or 17 of the 30 samples of each block had finished. The figures
-below are computed from the finished samples (their ``post.log``), with the 95 % interval of a
-sigma from that many samples. The samples are the sign-off's first ones, seeds 1 to 17.
+the schematic, and prints each block's sigma. It ran once, on the cells of the sign-off
+(unchanged since commit e1fb538), with the four blocks side by side and two samples at a time
+each, beside other simulations, and was ended after 50 minutes, when 16 or 17 of the 30 samples
+of each block had finished. The figures below are computed from the finished samples (their
+``post.log``), with the 95 % interval of a sigma from that many samples.
 
 .. list-table:: Frequency sigma/mean at tt, performance mode, mismatch in one block only
    :header-rows: 1
@@ -169,7 +169,8 @@ core (95 % interval 0.85 to 1.43 %), so the four shares account for the whole wi
 spread. vc_bias carries the largest share and vc_comp the next, while the computed budget below
 had the mirror units of vc_timing first: it underrates the current generator (R, the copy into
 R, the OTA's offset) and the comparator, and overrates the mirror outputs. The mean frequency on
-the schematic is about 4.7 % above the extracted core's, as in ``doc/failures.rst``.
+the schematic is about 5 % above the extracted core's 3.028 MHz, because R is centred on the
+extracted ramps (``doc/failures.rst``).
 
 The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
 
