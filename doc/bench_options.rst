@@ -202,16 +202,20 @@ time on the 8 cores.
      - stopped at 3.25 us
      - 87
 
-With the four-segment divider of the present vc_bias the same kinds of run stopped too (1.06 to
-2.90 us). To see whether the kit's resistor model (r3_cmc, through OSDI) is the cause, the
-settings ``trtol=7 rshunt=1e12`` at 2 ns with the supply tied to VDD (stop at 1.77 us) were run
-again with chosen kit resistors replaced by plain resistors and capacitors of the same value in
-a copy of the flattened netlist: the precharge string alone ran 6.8 us, the resistors that carry
-no current stopped at 3.45 us, and every resistor of the circuit replaced stopped at 2.57 us
-(2 ns) and 4.08 us (5 ns). So the resistor model is not the cause, and a stop moves with any
-change to the netlist. No setting that is faster than the one in use ran every bench, so the
-settings stay. A run that stops at one corner gets a shorter maximum step in its deck, named
-there.
+In a scratch copy of vc_bias whose forty divider units and twenty precharge units were merged
+into six long rhigh devices of the same ratio (not kept), the same kinds of run stopped too
+(1.06 to 2.90 us). To see whether the kit's resistor model (r3_cmc, through OSDI) is the cause,
+runs with ``trtol=7 rshunt=1e12`` at 2 ns and the supply tied to VDD were repeated with chosen
+kit resistors replaced by plain resistors and capacitors of the same value, in a copy of the
+flattened netlist. With the committed cells (stop at 1.06 us), a run of 3 us went through with
+the divider and precharge units replaced, or with every resistor replaced, and stopped at 1.81,
+2.26 and 2.58 us with only the four other current-generator resistors, the two of vc_tff or the
+two of vc_timing replaced. With the merged copy (stop at 1.77 us), a run of 6.8 us went through
+with the precharge segments replaced, and stopped at 2.91 us (one comparator resistor), 3.45 us
+(every resistor that carries no current) and 2.57 us (every resistor; 4.08 us at 5 ns). So the
+resistor model is not the cause, and a stop moves with any change to the netlist. No setting
+that is faster than the one in use ran every bench, so the settings stay. A run that stops at
+one corner gets a shorter maximum step in its deck, named there.
 
 Comparison against reltol=1e-4
 ------------------------------
