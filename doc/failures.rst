@@ -205,6 +205,9 @@ Whole circuit
     the one corner at 1.3 V (fast_hot) and to its default of 1 pS elsewhere, which are the
     settings of the three runs above.
 
+  The clean-clone run of ``.ci/run`` on commit 5865d16 (``doc/bench_times.rst``) gave the same
+  figures for all five benches at every corner, and caught the fault ``compensation``.
+
 Layout (vc_comp, vc_timing)
 ---------------------------
 

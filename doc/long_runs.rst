@@ -116,9 +116,41 @@ slowest. These are budgets of the plan, not limits, and drift at the locked corn
 Every ``tff`` row (toggle, hold, mode and watchdog) was met at all six crossings, at 115 to 129 s
 of CPU a run.
 
-With the present vc_bias, ``bias`` has been run at one crossing only (ss_bcs_1v1_cold, on the
-branch that brought the new generator): a phase margin of 63.0 ° in voice-detect and 64.8 ° in
-performance mode, and start_us of 0.79 us. The other five crossings of ``bias`` have not been run.
+``bias`` with the present vc_bias and the present bench (both supply ramps at a 2 ns maximum step)
+ran at the five other crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the
+committed cells, five runs at a time beside other simulations, in 4,115 s of CPU (about 14 minutes
+a run). No run stopped. Every margin holds the 45 ° limit; the lowest, 54.4 ° at ss_bcs_1v3_cold in
+voice-detect mode, is just under the plan's aim of 55 °. The sixth crossing, ss_bcs_1v1_cold, was
+run once on the branch that brought the new generator, before the bench's ramp steps were changed:
+63.0 ° in voice-detect and 64.8 ° in performance mode, and 0.79 us.
+
+.. list-table:: ``bias`` at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - pm voice-detect (deg)
+     - pm performance (deg)
+     - start_us (us)
+   * - ss_1v3_cold
+     - 58.3
+     - 60.1
+     - 0.72
+   * - ff_1v1_hot
+     - 67.8
+     - 69.3
+     - 0.68
+   * - ss_bcs_1v3_cold
+     - 54.4
+     - 56.3
+     - 0.59
+   * - ff_wcs_1v1_hot
+     - 70.6
+     - 72.0
+     - 0.77
+   * - ff_wcs_1v3_hot
+     - 66.7
+     - 68.3
+     - 0.62
 
 Mismatch
 --------

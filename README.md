@@ -44,15 +44,11 @@ READY comes with the control logic, which is not built yet.
 
 ## Results
 
-The figures come from one whole run of `.ci/run` in a fresh clone of commit 9f3dd37 on 8 cores
+The figures come from one whole run of `.ci/run` in a fresh clone of commit 5865d16 on 8 cores
 (`doc/bench_times.rst`). Every whole-circuit figure comes from vc_comp and vc_timing extracted
 from their layout (capacitance only), with vc_bias and vc_tff as schematics. tt is 1.2 V and 27 C,
 slow_cold ss at 1.1 V and -20 C with wcs passives, fast_hot ff at 1.3 V and 85 C with bcs
-passives. "stops" means that ngspice stopped with "timestep too small", so the corner has no
-figure. Figures marked † come instead from `signoff sim` of the bench at that corner, on a scratch
-copy of the project with the present benches and cells (vc_comp and vc_timing extracted), because
-those benches changed after that run (`doc/failures.rst`, "Whole-circuit runs with the present
-vc_bias stop in ngspice at single corners").
+passives.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -69,29 +65,31 @@ vc_bias stop in ngspice at single corners").
 | First full-swing edge after EN, voice-detect (us) | at most 5 | 1.29 | 1.83 | 0.96 | met |
 | Worst period from 20 us after EN, performance (%) | at most 2 | 0.0015 | 0.0037 | 0.00003 | met |
 | Worst period from 20 us after EN, voice-detect (%) | at most 2 | 0.0016 | 0.0031 | 0.00007 | met |
-| Worst period from 20 us after a mode change (%) | at most 2 | 0.0009 † | 0.0011 † | 0.0003 † | met |
-| Shortest CLK pulse across mode changes (% of the performance period) | at least 40 | 49.78 † | 49.44 † | 49.82 † | met |
+| Worst period from 20 us after a mode change (%) | at most 2 | 0.0009 | 0.0011 | 0.0003 | met |
+| Shortest CLK pulse across mode changes (% of the performance period) | at least 40 | 49.78 | 49.44 | 49.82 | met |
 | Supply current, performance (uA) | at most 25 at tt | 24.63 | 19.40 | 32.84 | met |
 | Supply current, voice-detect (uA) | at most 9 at tt | 8.82 | 6.94 | 12.26 | met |
 | Supply current, voice-detect, stretch (uA) | at most 5 at tt | 8.82 | | | missed (stretch) |
 | Standby current, EN low (nA) | 50 at tt (plan) | 11.1 | 0.9 | 396 | |
-| Current generator phase margin (deg) | at least 45 | 62.7 † | 63.0 † | 63.3 † | met |
-| Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.70 † | 1.01 † | 0.54 † | met |
-| Period jitter, estimate from .noise (%) | below 0.05, stretch | 0.025 | 0.018 | 4.8, not trusted | stretch |
-| Shortest CLK pulse when EN falls (own row) | at least 40 | 49.87 † | 49.82 † | 49.87 † | met |
-| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | 1.62 † | 2.73 † | 0.91 † | met |
-| CLK stopped low after EN falls in the stuck state (us) | at most 5 (own row) | 0.96 † | 1.61 † | 0.52 † | met |
-| Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 † | 1 † | 1 † | met |
+| Current generator phase margin (deg) | at least 45 | 62.7 | 63.0 | 63.3 | met |
+| Current generator at 90 % after EN or a supply ramp (us) | at most 3 | 0.70 | 1.01 | 0.54 | met |
+| Period jitter, estimate from .noise (%) | below 0.05, stretch | no operating point | no operating point | 4.8, not trusted | stretch |
+| Shortest CLK pulse when EN falls (own row) | at least 40 | 49.87 | 49.82 | 49.87 | met |
+| Recovery from a forced stuck state, EN high (us) | at most 5 (own row) | 1.62 | 2.73 | 0.91 | met |
+| CLK stopped low after EN falls in the stuck state (us) | at most 5 (own row) | 0.96 | 1.61 | 0.52 | met |
+| Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 | 1 | 1 | met |
 | vc_tff toggle, hold, mode and watchdog checks | 1 each (own rows) | 1 | 1 | 1 | met |
 | Comparator delay, performance mode, vc_comp alone, extracted (ns) | 0 to 15 (own row) | 7.26 | 11.01 | 2.54 | met |
 | Ramp current over reference current, vc_timing alone, extracted | 2.6 to 2.733 (own row) | 2.651 | 2.650 | 2.649 | met |
 | Model against transistors, control logic | | | | | not built, pending |
 
-The clean-clone run of 9f3dd37 ended in SIGNOFF FAIL, because `signoff/pending` in that commit
-did not yet list the failures of the present design; it took 99.8 minutes (`doc/bench_times.rst`).
-The drawn blocks' configurations ended in SIGNOFF PASS, with the layout fault caught. The planted
-fault `compensation` fails `bias_pm` at tt (-11.2 °) and fast_hot (0.02 °), and at slow_cold its
-phase-margin measure finds no unity-gain crossing, in the same scratch runs (†).
+That run ended in SIGNOFF OPEN for the whole circuit, with everything that failed listed in
+`signoff/pending` (the frequency sigma, and the model and control logic, which are not built
+yet), and in SIGNOFF PASS for both drawn blocks. It took 99.0 minutes. The planted fault
+`compensation` was caught: `bias_pm` falls to -11.2 ° at tt and 0.02 ° at fast_hot, and at
+slow_cold its phase-margin measure finds no unity-gain crossing. The layout fault `layout_gates`
+was caught by LVS. The jitter estimate's bisection of operating points fails at tt and slow_cold
+(a stretch row, not binding).
 
 The supply currents at slow_cold and fast_hot are shown for information; the specification holds
 them at tt only. `doc/osc_tt.png` shows CLK, both ramps and VREFC over three periods in each mode
