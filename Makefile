@@ -40,7 +40,7 @@ signoff: layout
 CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot
 
 crossings:
-	signoff sim benches/long/crossings.toml bias comp tff --corner $(CROSSINGS)
+	signoff sim benches/long/crossings.toml bias bias_ramp comp tff --corner $(CROSSINGS)
 
 mismatch300:
 	signoff sim signoff/vitalclock.toml osc_mc --corner tt --samples 300 --out build/mismatch/all300
@@ -50,7 +50,7 @@ mismatch-budget:
 	$(PYTHON) benches/long/mismatch_budget.py 30
 
 longruns:
-	signoff sim benches/long/long.toml ramp_1ms --corner slow_cold
+	signoff sim benches/long/long.toml ramp_100us ramp_1ms --corner slow_cold
 
 clean:
 	rm -rf build

@@ -153,12 +153,12 @@ if start_en gt $start_worst
 end
 alter vmode dc = $vfin
 
-* SUPPLY RAMPS WITH EN HIGH
+* SUPPLY RAMP WITH EN HIGH
 * Start counts from VDD at 99 % of its final value, and an Iref that is already there counts 0.
-* The 1 ms ramp is left out: at 2000 points a ramp it would run for hours. The maximum step is
-* 2 ns in both ramps, because at 4 ns and 50 ns both stopped with "timestep too small" at
-* slow_cold.
-foreach ramp 1 100
+* The 100 us ramp runs in its own bench (bias_ramp), and the 1 ms ramp is left out, since at
+* 2000 points a ramp it would run for hours. The maximum step is 2 ns, because at 4 ns and
+* 50 ns the ramps stopped with "timestep too small" at slow_cold.
+foreach ramp 1
   let tr = $ramp*1e-6
   let tend = tr + 4e-6
   let tstep = tr/2000

@@ -16,10 +16,11 @@ Xh VSUP VDDX ENS MODES CLK vc_harness
 set wr_singlescale
 set wr_vecnames
 
+* 0.5 ns maximum step, because at 1 ns ngspice stopped at 11.96 us in voice-detect mode at fast_hot
 alterparam vdd = 1.2
 reset
 option temp = 27
-tran 1n 15.8u 0 1n
+tran 1n 15.8u 0 0.5n
 wrdata drift_1v20_27c.dat v(CLK) v(xh.en) v(xh.mode)
 destroy all
 

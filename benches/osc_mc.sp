@@ -9,7 +9,7 @@ VMODE MODES 0 {vdd}
 Xh VSUP VDDX ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
-.tran 1n 6.8u 0 1n
+.tran 1n 5.2u 0 1n
 
 .control
 set wr_singlescale

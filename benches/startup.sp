@@ -18,12 +18,20 @@ set wr_vecnames
 * EN STEP, PERFORMANCE MODE
 tran 1n 23.5u 0 1n
 wrdata startup_hi.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
+
+* At fast_hot, the one corner at 1.3 V, the voice-detect run takes a 0.5 ns maximum step,
+* because at 1 ns ngspice stopped there with "timestep too small" at 9.36 us.
+let vfinal = v(VSUP)[length(v(VSUP)) - 1]
+set tmax = 1n
+if vfinal > 1.25
+  set tmax = 0.5n
+end
 destroy all
 
 * EN STEP, VOICE-DETECT MODE
 alterparam mode = 0
 reset
-tran 1n 26.8u 0 1n
+tran 1n 26.8u 0 $tmax
 wrdata startup_lo.dat v(CLK) v(xh.en) v(xh.mode) v(VSUP)
 .endc
 .end

@@ -107,13 +107,17 @@ XSK2 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
 XSK3 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
 
 * COPY INTO R
-XCU1 CS1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; only these three units set Iref
-XCU2 CS2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XCU3 CS3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
+* Only these three units set Iref. Their mismatch against the vc_timing outputs moves the
+* frequency at a gm/I of about 13 per volt, about 0.6 % of sigma at the unit's own size by the
+* kit's formula, so they keep its W/L at four times its area. R takes up the longer channel's
+* systematic shift, and the MIM on NG grew from 3 to 4 pF for their gate capacitance on VBP.
+XCU1 CS1 VBP VDD VDD sg13_lv_pmos w=4u l=8u  ; the vc_timing unit's W/L at four times its area
+XCU2 CS2 VBP VDD VDD sg13_lv_pmos w=4u l=8u
+XCU3 CS3 VBP VDD VDD sg13_lv_pmos w=4u l=8u
 XCK1 VR VBPC CS1 VDD sg13_lv_pmos w=2u l=1u
 XCK2 VR VBPC CS2 VDD sg13_lv_pmos w=2u l=1u
 XCK3 VR VBPC CS3 VDD sg13_lv_pmos w=2u l=1u
-XRR VR RB VSS rppd w=0.5u l=18.52u b=38  ; 380 kohm, Iref = VREF/R, centred on the extracted ramps
+XRR VR RB VSS rppd w=0.5u l=19.29u b=38  ; 396 kohm, Iref = VREF/R, centred on the extracted ramps
 
 * BENCH PROBES
 VSENSE RB VSS 0
@@ -129,7 +133,7 @@ XO1 OND VREF OTS VDD sg13_lv_pmos w=4u l=4u  ; weak inversion, 0.8 mV offset sig
 XO2 NG VRG OTS VDD sg13_lv_pmos w=4u l=4u
 XO3 OND OND VSS VSS sg13_lv_nmos w=2u l=8u  ; mirror pole above 1 MHz
 XO4 NG OND VSS VSS sg13_lv_nmos w=2u l=8u
-XCN NG VSS cap_cmim w=45u l=45u  ; 3 pF
+XCN NG VSS cap_cmim w=52u l=52u  ; 4 pF
 
 * TAIL AND CASCODE BIAS
 * XNO copies the sink, so VBT and VBPC carry Iref as soon as NG is preset. During the preset

@@ -4,8 +4,8 @@ Simulation settings
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
 table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions, each named in
 its deck with the stop that it mends, are: the 1.3 V, -20 C point of ``drift`` (0.5 ns, see
-below); ``modechg`` (0.5 ns, and gmin of 100 pS at fast_hot only); the voice-detect run of
-``startup_ramp`` (0.5 ns); both supply-ramp runs of ``bias`` (2 ns); and the ``tff`` bench,
+below); ``modechg`` at fast_hot (0.5 ns and a gmin of 100 pS); the voice-detect run of
+``startup_ramp`` (0.5 ns); the supply ramps of ``bias`` and ``bias_ramp`` (2 ns); and the ``tff`` bench,
 which sets ``trtol=1`` itself.
 
 - ``chgtol=1e-16`` and ``trtol=5`` keep the step short through fast edges. Without them
@@ -216,6 +216,51 @@ with the precharge segments replaced, and stopped at 2.91 us (one comparator res
 resistor model is not the cause, and a stop moves with any change to the netlist. No setting
 that is faster than the one in use ran every bench, so the settings stay. A run that stops at
 one corner gets a shorter maximum step in its deck, named there.
+
+Where the CPU time goes
+-----------------------
+
+``osc_mc`` at tt (nominal sample, 6.8 us, extracted core, cells of commit 86c03bf) was run with
+``rusage all`` after the transient, once with the Sparse solver in use and once with ``klu``
+added to the options, side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - User CPU (s)
+     - Newton iterations
+     - Accepted, rejected steps
+     - Matrix load (s)
+     - Factor and solve (s)
+     - f (MHz)
+   * - Sparse (in use)
+     - 276.5
+     - 59,992
+     - 15,748, 4,274
+     - 236.5
+     - 22.7
+     - 3.0283
+   * - KLU
+     - 270.1
+     - 60,071
+     - 15,758, 4,297
+     - 231.6
+     - 19.9
+     - 3.0283
+
+Device evaluation takes 87 % of the run, about 3.9 ms a Newton iteration for 310 transistors,
+73 kit resistors and the extracted capacitors, so the solver cannot save much, and KLU is not
+used. On its own, a kit lv transistor costs about 6.5 us and an rhigh about 2 us an iteration
+(100 of each in a bare deck). CPU time then follows the number of transistors and of Newton
+iterations, and a shorter run needs fewer of either.
+
+A likely cause of the stops, read in ngspice's public source and not tested on the build on
+this machine: after a failed Newton iteration the transient loop cuts the step by eight and starts
+again from the last iterate, without restoring the last accepted solution. Built-in models then
+take their first voltages from an extrapolation of their stored state, but the kit's models,
+compiled Verilog-A loaded through OSDI, read them from that iterate. This would fit the stops
+described above, in which the step falls to about 1e-21 s without converging again.
 
 Comparison against reltol=1e-4
 ------------------------------

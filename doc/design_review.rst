@@ -90,8 +90,10 @@ is run with ``signoff sim`` while designing.
      - serious
      - Mirror units at least 2 um wide, separate instances for matched units, sigma aimed at
        0.75 %.
-     - ``osc_mc`` in CI. The 300-sample run (``make mismatch300``) and the per-block budget
-       (``make mismatch-budget``) have not been run yet (``doc/long_runs.rst``).
+     - ``osc_mc`` in CI: 0.863 % over its 30 samples since the copy into R was enlarged
+       (``doc/failures.rst``), against the 0.75 % aim. The per-block budget (``make
+       mismatch-budget``) ran to about half its samples on the previous cells, and the 300-sample
+       run (``make mismatch300``) has not been run (``doc/long_runs.rst``).
    * - R11
      - slow_cold. The OTA's tail alone slews 1 to 1.4 pF of mirror gates in 1.7 to 2.7 us.
      - serious

@@ -161,14 +161,43 @@ Whole circuit
   slow_cold then gave 1.47 % (performance) and 1.19 % (voice-detect).
 
 - **Frequency sigma of 1.07 % over 30 samples, against 1.0 %** (``osc_mc`` at tt on the extracted
-  core, in the clean-clone run of ``.ci/run`` recorded in ``doc/bench_times.rst``; 95 % interval
-  0.85 to 1.43 %). The first circuit gave 0.995 %. The computed budget in ``doc/long_runs.rst``
-  comes to about 0.7 % and is led by the mirror units, so it misses a term or underrates one.
-  The per-block budget (``make mismatch-budget``, ended at 16 to 17 samples a block, in
-  ``doc/long_runs.rst``) gives vc_bias 0.71 %, vc_comp 0.48 %, vc_timing 0.32 % and vc_tff
-  0.01 %, 0.92 % in quadrature. No fix yet: the current generator and the comparator, not the
-  mirror outputs, are the blocks to resize, and the row stands in ``signoff/pending``. This is
-  the first recorded attempt on the present design.
+  core, in the clean-clone run of ``.ci/run`` on commit 5865d16; 95 % interval 0.85 to 1.43 %).
+  The first circuit gave 0.995 %. The per-block budget (``make mismatch-budget``, ended at 16 to
+  17 samples a block, in ``doc/long_runs.rst``) gave vc_bias 0.71 %, vc_comp 0.48 %, vc_timing
+  0.32 % and vc_tff 0.01 %. The operating point of vc_bias at tt (one ``op`` after a 6 us
+  pseudo-transient in a scratch deck run with ngspice, with vc_timing and vc_comp as loads)
+  explains the vc_bias share: the three units of the copy into R run at 0.365 uA each with gm/I
+  of 13 per volt, so their 0.45 mV of threshold sigma (the kit's 2.2 mV·um over the square root
+  of 3 by 2 um by 4 um) moves Iref by 0.59 %, and the OTA's offset, 0.78 mV from the pair and
+  1.34 mV referred from its NMOS mirror load (both in weak inversion, gm 1.40 and 1.36 uS), adds
+  0.37 % of the 0.42 V tap.
+
+  - Second attempt, not kept: the copy into R at 4 by 8 um and the OTA load at 1 by 32 um, which
+    by the same formula cut the vc_bias share to about 0.37 %. The load's gm fell to 0.85 uS
+    against four times the gate area, which brought its mirror pole down to the loop's unity-gain
+    frequency (0.30 MHz), and ``bias`` gave a phase margin of 43.4, 44.4 and 43.1 ° at tt,
+    slow_cold and fast_hot, below the 45 ° limit. The frequency rose by 4.2 %, because in that
+    operating point a 4 by 8 um device carried about 4 % less current than a 2 by 4 um unit at
+    the same VBP.
+  - Third attempt, kept: the copy into R alone at 4 by 8 um (the unit's W/L at four times its
+    area), R lengthened from 18.52 to 19.29 um for the frequency, and the MIM on NG raised from 3
+    to 4 pF for the copy's added gate capacitance on VBP. The same run with the MIM left at 3 pF
+    gave 57.8 to 59.8 °, and with 4 pF it gives 64.5 to 66.3 ° (``bias`` at the three corners,
+    schematic). ``osc_mc`` over the 30 sign-off samples on the extracted core then gave 0.863 %
+    (95 % interval 0.69 to 1.16 %), run with ``signoff sim`` on a scratch copy of the committed
+    cells. Over the first 12 samples, which the two runs share, the sigma fell from 1.19 % to
+    0.97 %, the factor that the budget predicts. The aim of 0.75 % is not reached: the OTA, the
+    comparator pairs and the mirror outputs remain, and the last two are drawn.
+
+- **Two whole-circuit runs stopped at fast_hot after the copy into R was enlarged.** Each bench
+  was run with ``signoff sim`` at each corner on a scratch copy of the third attempt's cells. The
+  1.2 V, 27 C point of ``drift`` stopped with "timestep too small" at node VDD at 11.96 us, in
+  voice-detect mode, and the voice-detect run of ``startup`` stopped at 9.36 us. Every other run
+  went through. Fix: the ``drift`` point runs with a 0.5 ns maximum step at every corner, since
+  it is each corner's reference. Of three scratch runs of ``drift`` at fast_hot (0.5 ns; 0.5 ns
+  with gmin at 100 pS; ``trtol=3`` at 1 ns), each passed that point, the first was kept, and the
+  other two were ended there. The voice-detect run of ``startup`` takes 0.5 ns at fast_hot only,
+  chosen in the deck from the supply that the first run ends at.
 
 - **Whole-circuit runs with the present vc_bias stop in ngspice at single corners.** In the
   clean-clone run of ``.ci/run`` (commit 9f3dd37): ``modechg`` at fast_hot stopped with

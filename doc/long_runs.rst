@@ -157,7 +157,8 @@ Mismatch
 
 ``make mismatch300`` runs ``osc_mc`` at tt with 300 samples and prints the frequency sigma with
 its 95 % interval, and the duty cycle's spread (``python3 -m meas.mismatch``). It has not been
-run: at about 170 s of CPU a sample it needs about 14 hours of CPU.
+run. The 30 sign-off samples took 6,086 s of CPU on the present cells (5.2 us a run, beside other
+simulations), so 300 samples need about 17 hours of CPU.
 
 ``make mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0``
 on every kit device of the other blocks, in a copy of the project under ``build/mismatch``), on
@@ -203,6 +204,13 @@ had the mirror units of vc_timing first: it underrates the current generator (R,
 R, the OTA's offset) and the comparator, and overrates the mirror outputs. The mean frequency on
 the schematic is about 5 % above the extracted core's 3.028 MHz, because R is centred on the
 extracted ramps (``doc/failures.rst``).
+
+Since that run, the copy into R in vc_bias has four times its area at the same W/L
+(``doc/failures.rst``). By the kit's formula and the operating point at tt, that takes its share
+from 0.59 % to 0.29 % and the vc_bias share from about 0.70 % to 0.47 %, which with the other
+three shares above gives 0.74 %. The sign-off's 30 samples on the extracted core gave 0.863 %
+(95 % interval 0.69 to 1.16 %) with the new copy, run with ``signoff sim`` on a scratch copy of
+the cells. The per-block budget has not been rerun on the present cells.
 
 The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
 

@@ -10,7 +10,8 @@ from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, freq
 # WINDOWS AFTER EACH EVENT
 SETTLE_AFTER_EN = 5e-6          # osc: performance mode measured from here to the mode change
 SETTLE_AFTER_MODE = 3e-6        # osc: voice-detect mode measured from here to the end
-DRIFT_SETTLE_AFTER_EN = 5e-6    # drift, osc_mc
+DRIFT_SETTLE_AFTER_EN = 5e-6
+MC_SETTLE_AFTER_EN = 3.5e-6     # osc_mc: within 0.04 % of the final period from 3 us at tt
 DRIFT_SETTLE_AFTER_MODE = 3e-6
 DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole periods
 STANDBY_FROM = 0.5e-6
@@ -121,7 +122,7 @@ def read_drift_point(folder, point):
 def osc_mc(folder):
     t, columns, clk, vdd = load(folder, "osc_mc.dat")
     en_rise = event(t, columns["v(xh.en)"], vdd, "rise", "osc_mc.dat")
-    start = en_rise + DRIFT_SETTLE_AFTER_EN
+    start = en_rise + MC_SETTLE_AFTER_EN
     report({"f_mhz": frequency(t, clk, vdd / 2, start, t[-1]) / 1e6,
             "duty_pct": duty_cycle(t, clk, vdd / 2, start, t[-1])})
 
@@ -254,10 +255,18 @@ def forcing_release(t, columns, name):
 
 
 def ramp_1ms(folder):
-    t, columns, clk, vdd = load(folder, "ramp_1ms.dat")
+    supply_ramp(folder, "ramp_1ms.dat")
+
+
+def ramp_100us(folder):
+    supply_ramp(folder, "ramp_100us.dat")
+
+
+def supply_ramp(folder, name):
+    t, columns, clk, vdd = load(folder, name)
     supply_up = crossings(t, columns["v(vsup)"], 0.99 * vdd, "rise")
     if len(supply_up) == 0:
-        raise MeasurementError("ramp_1ms.dat: the supply never reaches 99 %")
+        raise MeasurementError(f"{name}: the supply never reaches 99 %")
     spans = periods(t, clk, vdd / 2, float(supply_up[0]) + SETTLE_CHECK_FROM, t[-1])
     final = float(np.mean(spans[-FINAL_PERIODS:]))
     report({
@@ -267,7 +276,7 @@ def ramp_1ms(folder):
     })
 
 
-BENCHES = {"ramp_1ms": ramp_1ms, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc,
+BENCHES = {"ramp_1ms": ramp_1ms, "ramp_100us": ramp_100us, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc,
            "startup": startup, "startup_ramp": startup_ramp, "modechg": modechg, "disable": disable}
 
 

@@ -192,8 +192,8 @@ def test_disable_missing_run_fails(tmp_path):
 
 @pytest.mark.parametrize("duty", [0.45, 0.55])
 def test_osc_mc_gives_frequency_and_duty(tmp_path, capsys, duty):
-    edges = clock_edges(0.5e-6, 6.8e-6, 1 / F_HI, duty)
-    edge_file(tmp_path / "osc_mc.dat", edges, 6.8e-6, [0.2e-6], ((VDD, VDD), []))
+    edges = clock_edges(0.5e-6, 5.2e-6, 1 / F_HI, duty)
+    edge_file(tmp_path / "osc_mc.dat", edges, 5.2e-6, [0.2e-6], ((VDD, VDD), []))
     benches.osc_mc(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["f_mhz"]) == pytest.approx(F_HI / 1e6, rel=1e-3)
@@ -201,8 +201,8 @@ def test_osc_mc_gives_frequency_and_duty(tmp_path, capsys, duty):
 
 
 def test_osc_mc_too_short_fails(tmp_path):
-    edges = clock_edges(0.5e-6, 5.6e-6, 1 / F_HI)
-    edge_file(tmp_path / "osc_mc.dat", edges, 5.6e-6, [0.2e-6], ((VDD, VDD), []))
+    edges = clock_edges(0.5e-6, 4.4e-6, 1 / F_HI)
+    edge_file(tmp_path / "osc_mc.dat", edges, 4.4e-6, [0.2e-6], ((VDD, VDD), []))
     with pytest.raises(MeasurementError, match="whole periods"):
         benches.osc_mc(tmp_path)
 
@@ -212,10 +212,10 @@ RAMP_END = 10e-6
 RAMP_T_END = 20e-6
 
 
-def ramp_file(path, frequency, top=VDD):
+def ramp_file(path, frequency, top=VDD, end=RAMP_T_END):
     """A supply ramp to top over 10 us with EN rising to VDD beside it, and CLK at frequency from
     12 us on (frequency 0 leaves CLK low)."""
-    times = np.arange(0, RAMP_T_END, 5e-9)
+    times = np.arange(0, end, 5e-9)
     supply = np.clip(times / RAMP_END, 0, 1) * top
     enable = np.clip(times / RAMP_END, 0, 1) * VDD
     clk = np.zeros_like(times)
@@ -328,3 +328,19 @@ def test_stall_without_forcing_column_fails(tmp_path):
     path.write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:]) for line in lines) + "\n")
     with pytest.raises(MeasurementError, match="v\\(frc\\)"):
         benches.stall(tmp_path)
+
+
+# LONG SUPPLY RAMPS
+
+def test_supply_ramp_gives_final_frequency(tmp_path, capsys):
+    ramp_file(tmp_path / "ramp_100us.dat", F_HI, end=40e-6)
+    benches.ramp_100us(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ramp_f_mhz"]) == pytest.approx(F_HI / 1e6, rel=5e-3)  # 5 ns samples
+    assert float(figures["ramp_settle_pct"]) < 5
+
+
+def test_supply_ramp_short_of_its_supply_fails(tmp_path):
+    ramp_file(tmp_path / "ramp_1ms.dat", F_HI, top=0.95 * VDD, end=40e-6)
+    with pytest.raises(MeasurementError, match="never reaches 99 %"):
+        benches.ramp_1ms(tmp_path)

@@ -111,7 +111,7 @@ make test             # pytest, the layouts, then signoff run on each configurat
 make crossings        # block benches at the crossings of supply, temperature and passives
 make mismatch300      # osc_mc with 300 mismatch samples, sigma with its 95 % interval, duty spread
 make mismatch-budget  # each block's share of the frequency sigma, 30 samples a block
-make longruns         # the 1 ms supply ramp at slow_cold
+make longruns         # the 100 us and 1 ms supply ramps at slow_cold
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45,
