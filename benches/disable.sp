@@ -18,13 +18,21 @@ set wr_vecnames
 * PERFORMANCE MODE
 tran 1n 6.6u 0 1n
 wrdata disable_hi.dat v(CLK) v(xh.en) v(xh.mode)
+
+* At fast_hot, the one corner at 1.3 V, the voice-detect run takes a 0.5 ns maximum step,
+* because at 1 ns ngspice stopped there with "timestep too small" at 5.91 us.
+let vfinal = vecmax(v(xh.en))
+set tmax = 1n
+if vfinal > 1.25
+  set tmax = 0.5n
+end
 destroy all
 
 * VOICE-DETECT MODE
 alterparam mode0 = 0
 alterparam toff = 7.4u
 reset
-tran 1n 9.5u 0 1n
+tran 1n 9.5u 0 $tmax
 wrdata disable_lo.dat v(CLK) v(xh.en) v(xh.mode)
 .endc
 .end

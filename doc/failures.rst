@@ -189,15 +189,16 @@ Whole circuit
     0.97 %, the factor that the budget predicts. The aim of 0.75 % is not reached: the OTA, the
     comparator pairs and the mirror outputs remain, and the last two are drawn.
 
-- **Two whole-circuit runs stopped at fast_hot after the copy into R was enlarged.** Each bench
-  was run with ``signoff sim`` at each corner on a scratch copy of the third attempt's cells. The
-  1.2 V, 27 C point of ``drift`` stopped with "timestep too small" at node VDD at 11.96 us, in
-  voice-detect mode, and the voice-detect run of ``startup`` stopped at 9.36 us. Every other run
-  went through. Fix: the ``drift`` point runs with a 0.5 ns maximum step at every corner, since
-  it is each corner's reference. Of three scratch runs of ``drift`` at fast_hot (0.5 ns; 0.5 ns
-  with gmin at 100 pS; ``trtol=3`` at 1 ns), each passed that point, the first was kept, and the
-  other two were ended there. The voice-detect run of ``startup`` takes 0.5 ns at fast_hot only,
-  chosen in the deck from the supply that the first run ends at.
+- **Three whole-circuit runs stopped at fast_hot after the copy into R was enlarged.** Each
+  bench was run with ``signoff sim`` at each corner on a scratch copy of the third attempt's
+  cells. The 1.2 V, 27 C point of ``drift`` stopped with "timestep too small" at node VDD at
+  11.96 us, in voice-detect mode, the voice-detect run of ``startup`` at 9.36 us, and the
+  voice-detect run of ``disable`` at 5.91 us. Every other run went through. Fix: the ``drift``
+  point runs with a 0.5 ns maximum step at every corner, since it is each corner's reference. Of
+  three scratch runs of ``drift`` at fast_hot (0.5 ns; 0.5 ns with gmin at 100 pS; ``trtol=3`` at
+  1 ns), each passed that point, the first was kept and ran to its end, and the other two were
+  ended there. The voice-detect runs of ``startup`` and ``disable`` take 0.5 ns at fast_hot only,
+  chosen in the deck from the supply that the first run ends at, and ran to their end there.
 
 - **Whole-circuit runs with the present vc_bias stop in ngspice at single corners.** In the
   clean-clone run of ``.ci/run`` (commit 9f3dd37): ``modechg`` at fast_hot stopped with
