@@ -83,7 +83,8 @@ is run with ``signoff sim`` while designing.
      - Size for those crossings, and run each block's shortest bench there outside CI.
      - ``make crossings`` (``benches/long/crossings.toml``), recorded in ``doc/long_runs.rst``.
        ``comp`` and ``tff`` ran at all six crossings with the previous vc_bias and vc_tff, and
-       ``bias`` at one crossing with the present vc_bias. The rest has not been run.
+       ``bias`` at all six with the OTA-driven vc_bias before its copy into R was enlarged. None
+       of the three has been rerun on the present cells.
    * - R10
      - osc_mc with 30 seeds. With the pair coefficients and the shared load the computed sigma is
        about 0.9 %, and a 30-sample sigma reads above 1 % one time in five.

@@ -116,8 +116,9 @@ slowest. These are budgets of the plan, not limits, and drift at the locked corn
 Every ``tff`` row (toggle, hold, mode and watchdog) was met at all six crossings, at 115 to 129 s
 of CPU a run.
 
-``bias`` with the present vc_bias and the present bench (both supply ramps at a 2 ns maximum step)
-ran at the five other crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the
+``bias`` with the OTA-driven vc_bias and both supply ramps at a 2 ns maximum step, before the copy
+into R was enlarged and the MIM on NG raised to 4 pF (commit 58cf243), ran at the five other
+crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the
 committed cells, five runs at a time beside other simulations, in 4,115 s of CPU (about 14 minutes
 a run). No run stopped. Every margin holds the 45 ° limit; the lowest, 54.4 ° at ss_bcs_1v3_cold in
 voice-detect mode, is just under the plan's aim of 55 °. The sixth crossing, ss_bcs_1v1_cold, was
@@ -151,6 +152,13 @@ run once on the branch that brought the new generator, before the bench's ramp s
      - 66.7
      - 68.3
      - 0.62
+
+The crossings have not been rerun on the present cells. A start was made on a scratch copy of
+commit 58cf243 while the clean-clone run of ``.ci/run`` used all cores, at the lowest priority,
+and each ``bias`` run reached the 30-minute limit of ``signoff sim`` with under two minutes of
+CPU, so it gave no figure. At the three locked corners the present vc_bias gives 64.5 to 66.3 °
+(``doc/failures.rst``), 1.7 to 3.0 ° above the previous cells, which suggests but does not show
+that the crossings hold too.
 
 Mismatch
 --------
@@ -239,10 +247,22 @@ The budget below was computed by hand from the kit's coefficients before that ru
 The sum in quadrature is about 0.7 %, against the 0.995 % that 30 samples gave with the first
 circuit, so the computed budget misses a term or underrates the mirror's share.
 
-1 ms supply ramp
-----------------
+Long supply ramps
+-----------------
 
-``make longruns`` runs ``benches/long/ramp_1ms.sp`` at slow_cold. It has not been run. A
-whole-circuit transient runs at about 25 s of CPU a simulated microsecond, so a millisecond needs
-about 7 hours of CPU on one thread. The longest ramp that has run on the whole circuit is the
-10 us ramp of ``startup_ramp``.
+``make longruns`` runs ``benches/long/ramp_100us.sp`` and ``benches/long/ramp_1ms.sp`` at
+slow_cold from ``benches/long/long.toml``, which simulates every block from its schematic. Each
+ramps the supply from zero with EN high in performance mode and measures the frequency 20 us
+after VDD reaches 99 %.
+
+The 100 us ramp ran once, with ``signoff sim benches/long/long.toml ramp_100us --corner
+slow_cold`` on a scratch copy of the cells of commit 58cf243, beside other simulations, in
+2,166 s of CPU (17 s a simulated microsecond, 125 us in all). The first full-swing edge came at
+82.8 us, at a supply of 0.911 V, and CLK ran from there on. 20 us after the supply reached
+99 %, the worst period was within 0.109 % of the final frequency, 2.6125 MHz (schematic, about
+5 % above the extracted core at that corner, as in the mismatch runs above).
+
+The 1 ms ramp has not been run. CLK ran for the last 42 us of the 100 us run. Taking those at
+about 30 s of CPU a microsecond, as in the other whole-circuit runs, leaves about 11 s a
+microsecond for the first 83 us, before CLK starts. The 1 ms ramp reaches 0.911 V at 828 us, so
+the same rates give about 15,000 s, or 4 hours, of CPU on one thread.
