@@ -16,7 +16,8 @@ which sets ``trtol=1`` itself.
   1 Tohm on every node adds at most 1.3 pA to any node, which is below every current that a
   figure depends on (the smallest is the 13 nA sense load in vc_bias).
 
-All figures below are from the schematic at tt, with the cells of this branch unless the row
+All figures below are from the schematic at tt, with the cells before commit 58cf243 (the copy
+into R at its old size) unless the row
 says otherwise. CPU times are user time of one ngspice run on one thread.
 
 Where the steps go
@@ -266,7 +267,8 @@ described above, in which the step falls to about 1e-21 s without converging aga
 Comparison against reltol=1e-4
 ------------------------------
 
-Each setting was run on ``osc`` (23 us, both modes) at tt with the present cells.
+Each setting was run on ``osc`` (23 us, both modes) at tt with the cells of that time, before
+commit 58cf243.
 
 .. list-table::
    :header-rows: 1

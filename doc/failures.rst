@@ -185,7 +185,8 @@ Whole circuit
     gave 57.8 to 59.8 °, and with 4 pF it gives 64.5 to 66.3 ° (``bias`` at the three corners,
     schematic). ``osc_mc`` over the 30 sign-off samples on the extracted core then gave 0.863 %
     (95 % interval 0.69 to 1.16 %), run with ``signoff sim`` on a scratch copy of the committed
-    cells. Over the first 12 samples, which the two runs share, the sigma fell from 1.19 % to
+    cells, and the same in the clean-clone run of ``.ci/run`` on commit e3447e5. Over the first
+    12 samples, which the two runs share, the sigma fell from 1.19 % to
     0.97 %, the factor that the budget predicts. The aim of 0.75 % is not reached: the OTA, the
     comparator pairs and the mirror outputs remain, and the last two are drawn.
 

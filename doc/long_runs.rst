@@ -116,11 +116,10 @@ slowest. These are budgets of the plan, not limits, and drift at the locked corn
 Every ``tff`` row (toggle, hold, mode and watchdog) was met at all six crossings, at 115 to 129 s
 of CPU a run.
 
-``bias`` with the OTA-driven vc_bias and both supply ramps at a 2 ns maximum step, before the copy
-into R was enlarged and the MIM on NG raised to 4 pF (commit 58cf243), ran at the five other
-crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the
-committed cells, five runs at a time beside other simulations, in 4,115 s of CPU (about 14 minutes
-a run). No run stopped. Every margin holds the 45 ° limit; the lowest, 54.4 ° at ss_bcs_1v3_cold in
+``bias`` with the OTA-driven vc_bias and both supply ramps at a 2 ns maximum step ran at the five
+other crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the cells of commit
+86c03bf, before the copy into R was enlarged and the MIM on NG raised to 4 pF (commit 58cf243),
+five runs at a time beside other simulations, in 4,115 s of CPU (about 14 minutes a run). No run stopped. Every margin holds the 45 ° limit; the lowest, 54.4 ° at ss_bcs_1v3_cold in
 voice-detect mode, is just under the plan's aim of 55 °. The sixth crossing, ss_bcs_1v1_cold, was
 run once on the branch that brought the new generator, before the bench's ramp steps were changed:
 63.0 ° in voice-detect and 64.8 ° in performance mode, and 0.79 us.
@@ -217,8 +216,9 @@ Since that run, the copy into R in vc_bias has four times its area at the same W
 (``doc/failures.rst``). By the kit's formula and the operating point at tt, that takes its share
 from 0.59 % to 0.29 % and the vc_bias share from about 0.70 % to 0.47 %, which with the other
 three shares above gives 0.74 %. The sign-off's 30 samples on the extracted core gave 0.863 %
-(95 % interval 0.69 to 1.16 %) with the new copy, run with ``signoff sim`` on a scratch copy of
-the cells. The per-block budget has not been rerun on the present cells.
+(95 % interval 0.69 to 1.16 %) with the new copy, first with ``signoff sim`` on a scratch copy of
+the cells and then, with the same samples and figure, in the clean-clone run of ``.ci/run`` on
+commit e3447e5. The per-block budget has not been rerun on the present cells.
 
 The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
 
