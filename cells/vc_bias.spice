@@ -91,20 +91,16 @@ XCC VREFC VSS cap_cmim w=36.5u l=36.5u  ; 2 pF against comparator kickback
 
 * REFERENCE DIODE
 * Three units carry Iref, so VBP is a diode node in every mode. A fourth unit would lift the VBP
-* pole but cost 0.35 uA, which the voice-detect current budget does not have.
-XRD1 RD1 VBP VDD VDD sg13_lv_pmos w=2u l=4u  ; the vc_timing unit
-XRD2 RD2 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XRD3 RD3 VBP VDD VDD sg13_lv_pmos w=2u l=4u
-XRK1 VBP VBPC RD1 VDD sg13_lv_pmos w=2u l=1u
-XRK2 VBP VBPC RD2 VDD sg13_lv_pmos w=2u l=1u
-XRK3 VBP VBPC RD3 VDD sg13_lv_pmos w=2u l=1u
+* pole but cost 0.35 uA, which the voice-detect current budget does not have. The loop corrects
+* the diode's and the sink's own mismatch, so each is one device with m, which also means one
+* mismatch draw and fewer devices to evaluate.
+XRD RD VBP VDD VDD sg13_lv_pmos w=2u l=4u m=3  ; the vc_timing unit
+XRK VBP VBPC RD VDD sg13_lv_pmos w=2u l=1u m=3
 
 * SINK
 * Weak to moderate inversion, so NG sits 0.25 to 0.37 V above VSS, well under the OTA's output
 * ceiling.
-XSK1 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
-XSK2 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
-XSK3 VBP NG VSS VSS sg13_lv_nmos w=1u l=8u
+XSK VBP NG VSS VSS sg13_lv_nmos w=1u l=8u m=3
 
 * COPY INTO R
 * Only these three units set Iref. Their mismatch against the vc_timing outputs moves the
@@ -141,9 +137,7 @@ XCN NG VSS cap_cmim w=52u l=52u  ; 4 pF
 * the sink drag VBP far below its final value.
 XVT VBT VBT VDD VDD sg13_lv_pmos w=4u l=1u  ; the device vc_comp copies
 XVX VBT VBPC VSS rppd w=0.5u l=16.15u b=23  ; 207 kohm, tracks R
-XNO1 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u  ; three sink units, Iref
-XNO2 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
-XNO3 VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u
+XNO VBPC NG VSS VSS sg13_lv_nmos w=1u l=8u m=3  ; three sink units, Iref; sets no ratio
 XVC VDD VBPC cap_cmim w=20u l=20u
 XVS VBPC START VCL VSS sg13_lv_nmos w=1u l=0.13u
 XVL VCL VCL VSS VSS sg13_lv_nmos w=1u l=1u
@@ -163,14 +157,7 @@ XQG2 QGM ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * the real current.
 XNS NST STARTB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNR NST NGP VSS rppd w=0.5u l=20.05u b=21  ; 231 kohm, tracks R
-XND1 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u  ; sink unit
-XND2 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND3 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND4 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND5 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND6 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND7 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
-XND8 NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u
+XND NGP NGP VSS VSS sg13_lv_nmos w=1u l=8u m=8  ; eight sink units, one draw
 XNW1 NGP START NWM VSS sg13_lv_nmos w=0.5u l=0.13u  ; stacked against leakage into NG
 XNW2 NWM START NG VSS sg13_lv_nmos w=0.5u l=0.13u
 

@@ -8,13 +8,13 @@ from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, freq
                        mean_current, min_pulse, periods, read_wrdata, settling)
 
 # WINDOWS AFTER EACH EVENT
-SETTLE_AFTER_EN = 5e-6          # osc: performance mode measured from here to the mode change
+SETTLE_AFTER_EN = 3e-6          # osc: performance mode measured from here to the mode change
 SETTLE_AFTER_MODE = 3e-6        # osc: voice-detect mode measured from here to the end
-DRIFT_SETTLE_AFTER_EN = 5e-6
-MC_SETTLE_AFTER_EN = 3.5e-6     # osc_mc: within 0.04 % of the final period from 3 us at tt
+DRIFT_SETTLE_AFTER_EN = 3e-6
+MC_SETTLE_AFTER_EN = 3e-6       # osc_mc: within 0.04 % of the final period from 3 us at tt
 DRIFT_SETTLE_AFTER_MODE = 3e-6
-DRIFT_LO_PERIODS = 2             # the slowest drift point fits only two whole periods
-STANDBY_FROM = 0.5e-6
+DRIFT_LO_PERIODS = 2             # a drift point holds two whole voice-detect periods
+STANDBY_FROM = 0.2e-6
 SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
 RAMP_SETTLE_FROM = 5e-6         # startup_ramp: edges counted from 5 us after VDD reaches 99 %
 RAMP_MIN_EDGES = 4              # rising edges after that which count as running

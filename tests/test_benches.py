@@ -192,8 +192,8 @@ def test_disable_missing_run_fails(tmp_path):
 
 @pytest.mark.parametrize("duty", [0.45, 0.55])
 def test_osc_mc_gives_frequency_and_duty(tmp_path, capsys, duty):
-    edges = clock_edges(0.5e-6, 5.2e-6, 1 / F_HI, duty)
-    edge_file(tmp_path / "osc_mc.dat", edges, 5.2e-6, [0.2e-6], ((VDD, VDD), []))
+    edges = clock_edges(0.35e-6, 4.9e-6, 1 / F_HI, duty)
+    edge_file(tmp_path / "osc_mc.dat", edges, 4.5e-6, [0.05e-6], ((VDD, VDD), []))
     benches.osc_mc(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["f_mhz"]) == pytest.approx(F_HI / 1e6, rel=1e-3)
@@ -201,8 +201,8 @@ def test_osc_mc_gives_frequency_and_duty(tmp_path, capsys, duty):
 
 
 def test_osc_mc_too_short_fails(tmp_path):
-    edges = clock_edges(0.5e-6, 4.4e-6, 1 / F_HI)
-    edge_file(tmp_path / "osc_mc.dat", edges, 4.4e-6, [0.2e-6], ((VDD, VDD), []))
+    edges = clock_edges(0.35e-6, 4.1e-6, 1 / F_HI)
+    edge_file(tmp_path / "osc_mc.dat", edges, 4.1e-6, [0.05e-6], ((VDD, VDD), []))
     with pytest.raises(MeasurementError, match="whole periods"):
         benches.osc_mc(tmp_path)
 
