@@ -2,12 +2,18 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest signoff layout layout-plots longruns crossings mismatch300 mismatch-budget clean
+.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget clean
 
 all: test
 
+# PYTHON PACKAGES
+# meas/ needs numpy and scipy, the plots matplotlib, the tests pytest.
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+		numpy scipy pytest matplotlib
+
 # TYPICAL OSCILLATION
-sim:
+sim: python-packages layout
 	signoff sim signoff/vitalclock.toml osc --corner tt
 	$(PYTHON) -m meas.plot $(OSC_RUN)/osc.dat doc/osc_tt.png
 
@@ -25,10 +31,10 @@ layout-plots: layout
 # CI
 test: pytest signoff
 
-pytest:
+pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: python-packages layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -39,18 +45,21 @@ signoff: layout
 # OUTSIDE CI
 CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot
 
-crossings:
+crossings: python-packages
 	signoff sim benches/long/crossings.toml bias bias_ramp comp tff --corner $(CROSSINGS)
 
-mismatch300:
+mismatch300: python-packages layout
 	signoff sim signoff/vitalclock.toml osc_mc --corner tt --samples 300 --out build/mismatch/all300
 	$(PYTHON) -m meas.mismatch build/mismatch/all300
 
-mismatch-budget:
+mismatch-budget: python-packages layout
 	$(PYTHON) benches/long/mismatch_budget.py 30
 
-longruns:
+longruns: python-packages layout
 	signoff sim benches/long/long.toml ramp_100us ramp_1ms --corner slow_cold
+
+settle60: python-packages layout
+	signoff sim benches/long/long.toml settle60 --corner tt,slow_cold,fast_hot
 
 clean:
 	rm -rf build

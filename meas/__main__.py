@@ -16,6 +16,7 @@ DRIFT_SETTLE_AFTER_MODE = 3e-6
 DRIFT_LO_PERIODS = 2             # a drift point holds two whole voice-detect periods
 STANDBY_FROM = 0.2e-6
 SETTLE_CHECK_FROM = 20e-6       # the settling rows count periods from 20 us after the event
+LATE_CHECK_FROM = 60e-6         # settle60: the same periods 40 us later
 RAMP_SETTLE_FROM = 5e-6         # startup_ramp: edges counted from 5 us after VDD reaches 99 %
 RAMP_MIN_EDGES = 4              # rising edges after that which count as running
 FINAL_PERIODS = 3               # mean of the last periods stands for the final frequency
@@ -254,6 +255,26 @@ def forcing_release(t, columns, name):
     return float(opened[0])
 
 
+def settle60(folder):
+    figures = {}
+    for mode in ("hi", "lo"):
+        name = f"settle60_{mode}.dat"
+        t, columns, clk, vdd = load(folder, name)
+        en_rise = event(t, columns["v(xh.en)"], vdd, "rise", name)
+        rises = crossings(t, clk, vdd / 2, "rise")
+        early = rises[rises >= en_rise + SETTLE_CHECK_FROM][:FINAL_PERIODS + 1]
+        late = rises[rises >= en_rise + LATE_CHECK_FROM][:FINAL_PERIODS + 1]
+        for label, edges in (("20us", early), ("60us", late)):
+            if len(edges) < FINAL_PERIODS + 1:
+                raise MeasurementError(f"{name}: fewer than {FINAL_PERIODS} periods from {label}")
+        f_early = FINAL_PERIODS / (early[-1] - early[0])
+        f_late = FINAL_PERIODS / (late[-1] - late[0])
+        figures[f"f_{mode}_20us_mhz"] = f_early / 1e6
+        figures[f"f_{mode}_60us_mhz"] = f_late / 1e6
+        figures[f"change_{mode}_pct"] = 100 * (f_late / f_early - 1)
+    report(figures)
+
+
 def ramp_1ms(folder):
     supply_ramp(folder, "ramp_1ms.dat")
 
@@ -276,7 +297,7 @@ def supply_ramp(folder, name):
     })
 
 
-BENCHES = {"ramp_1ms": ramp_1ms, "ramp_100us": ramp_100us, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc,
+BENCHES = {"settle60": settle60, "ramp_1ms": ramp_1ms, "ramp_100us": ramp_100us, "stall": stall, "osc": osc, "drift": drift, "osc_mc": osc_mc,
            "startup": startup, "startup_ramp": startup_ramp, "modechg": modechg, "disable": disable}
 
 

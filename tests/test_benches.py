@@ -89,8 +89,9 @@ def edge_file(path, edges, t_end, en_steps, mode_steps):
     clk_wave = steps((0.0, VDD), edges)
     en_wave = steps((0.0, VDD), en_steps)
     mode_wave = steps(mode_steps[0], mode_steps[1])
-    times = np.unique(np.concatenate([clk_wave[:, 0], clk_wave[:, 0] + 1e-9,
-                                      np.arange(0, t_end, 20e-9), [t_end]]))
+    # rounded to the printed resolution, so that no two rows print the same time
+    times = np.unique(np.round(np.concatenate([clk_wave[:, 0], clk_wave[:, 0] + 1e-9,
+                                               np.arange(0, t_end, 20e-9), [t_end]]), 16))
     times = times[times <= t_end]
     columns = [np.interp(times, w[:, 0], w[:, 1]) for w in (clk_wave, en_wave, mode_wave)]
     rows = ["time v(CLK) v(xh.en) v(xh.mode)"]
@@ -344,3 +345,27 @@ def test_supply_ramp_short_of_its_supply_fails(tmp_path):
     ramp_file(tmp_path / "ramp_1ms.dat", F_HI, top=0.95 * VDD, end=40e-6)
     with pytest.raises(MeasurementError, match="never reaches 99 %"):
         benches.ramp_1ms(tmp_path)
+
+
+# SETTLE60
+
+@pytest.mark.parametrize("late_pct", [0.0, 0.3])
+def test_settle60_compares_20us_with_60us(tmp_path, capsys, late_pct):
+    for mode, f in (("hi", F_HI), ("lo", F_LO)):
+        early = clock_edges(0.6013e-6, 40e-6, 1 / f)
+        late = clock_edges(early[-2] + 1 / f, 68e-6, 1 / (f * (1 + late_pct / 100)))
+        edge_file(tmp_path / f"settle60_{mode}.dat", early + late, 68e-6, [0.5e-6],
+                  ((VDD, VDD), []))
+    benches.settle60(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_hi_20us_mhz"]) == pytest.approx(F_HI / 1e6, rel=1e-4)
+    assert float(figures["change_hi_pct"]) == pytest.approx(late_pct, abs=0.01)
+    assert float(figures["change_lo_pct"]) == pytest.approx(late_pct, abs=0.01)
+
+
+def test_settle60_too_short_fails(tmp_path):
+    for mode, f in (("hi", F_HI), ("lo", F_LO)):
+        edges = clock_edges(0.6013e-6, 61e-6, 1 / f)
+        edge_file(tmp_path / f"settle60_{mode}.dat", edges, 61e-6, [0.5e-6], ((VDD, VDD), []))
+    with pytest.raises(MeasurementError, match="from 60us"):
+        benches.settle60(tmp_path)
