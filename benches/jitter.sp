@@ -109,6 +109,8 @@ if running eq 0
 end
 
 * CHARGING CURRENT
+* Each .noise of the bias domain takes its operating point from the same pseudo-transient, so
+* it lands on the settled point.
 noise v(ICHG) Vramp dec 20 $fdrift 10g
 setplot previous
 let f = real(frequency)
@@ -182,6 +184,9 @@ echo "comp_gain_dc_ratio = $&gain_ratio"
 echo "vn_uv = $&vn_uv"
 if abs($out_trip - $half) gt 0.25 * $half
   echo "Error: the comparator is not at its trip point"
+end
+if abs(gain_ratio - 1) gt 0.1
+  echo "Error: the noise gain differs from the slope of the sweep"
 end
 
 * PERIOD JITTER
