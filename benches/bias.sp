@@ -31,9 +31,12 @@ set noaskquit
 
 * OPERATING POINT
 * The start-up latch and the zero-current state make Newton's operating point unreliable here,
-* so every operating point comes from a transient of 20 us with the sources at their DC values.
-* Its step is 2 ns, because at 10 ns or 20 ns it stopped with "timestep too small" at some corners.
-optran 0 0 0 2n 20u 0
+* so every operating point comes from a transient of 5 us with the sources at their DC values.
+* ngspice repeats it before each .ac and each tran. 5 us is the shortest length that settles the
+* loop at every corner (at 4 us the OTA offset was 0.5 mV off at slow_cold), and VREF is then
+* within 0.5 mV of its final value. The step is 2 ns, because at 10 ns or 20 ns it stopped with
+* "timestep too small" at some corners.
+optran 0 0 0 2n 5u 0
 op
 let vfin = v(vsup)
 set vfin = "$&vfin"
@@ -81,12 +84,13 @@ echo "pm_deg = $&pm_deg"
 alter @v.x1.vloop[acmag] = 0
 alter @i.x1.iloop[acmag] = 0
 
-* EN STEP AND EN DROPS, PERFORMANCE MODE
-* EN steps at 100 ns, then drops for 10 ns, 100 ns and 1 us. Final values from 7 us to 7.9 us.
-* VREF and VREFC count from EN, and BIASOK marks the end of hold.
+* EN STEP, PERFORMANCE MODE
+* EN steps at 100 ns. VREF and VREFC count from EN, and BIASOK marks the end of hold. Final
+* values are taken from 7 us to 7.9 us, since VREF and VREFC are still settling at 6 us at
+* fast_hot. The EN-low pulses run after the 100 us ramp in bias_ramp.
 alter vmode dc = $vfin
-alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 8u $vfin 8.001u 0 8.011u 0 8.012u $vfin 9.6u $vfin 9.601u 0 9.701u 0 9.702u $vfin 11.2u $vfin 11.201u 0 12.201u 0 12.202u $vfin ]
-tran 2n 14u
+alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 7.9u $vfin ]
+tran 2n 7.9u
 meas tran ifin avg i(v.x1.vsense) from=7u to=7.9u
 meas tran vbpf avg v(vbp) from=7u to=7.9u
 meas tran vreff avg v(vref) from=7u to=7.9u
@@ -97,14 +101,13 @@ set halfv = "$&half"
 meas tran tok when v(biasok)=half rise=1
 let i90 = 0.9*ifin
 meas tran t90 when i(v.x1.vsense)=i90 rise=1
-let early = time lt 7.9u
-let far = (abs(v(vbp)-vbpf) gt 0.02)*early*time
+let far = (abs(v(vbp)-vbpf) gt 0.02)*time
 let vbp_settle_hi_us = (vecmax(far)-100n)*1e6
-let far = (abs(v(vref)-vreff) gt 0.4m)*early*time
+let far = (abs(v(vref)-vreff) gt 0.4m)*time
 let vref_settle_us = (vecmax(far)-100n)*1e6
-let far = (abs(v(vrefc)-vrefcf) gt 0.4m)*early*time
+let far = (abs(v(vrefc)-vrefcf) gt 0.4m)*time
 let vrefc_settle_us = (vecmax(far)-100n)*1e6
-let far = (abs(i(v.x1.vsense)-ifin) gt 0.002*ifin)*early*time
+let far = (abs(i(v.x1.vsense)-ifin) gt 0.002*ifin)*time
 let iref_settle_us = (vecmax(far)-100n)*1e6
 meas tran vref_hold find v(vref) at=tok
 meas tran vrefc_hold find v(vrefc) at=tok
@@ -113,13 +116,6 @@ let vrefc_at_hold_end_mv = (vrefc_hold-vrefcf)*1e3
 let start_en = (t90-100n)*1e6
 let hold_end_us = (tok-100n)*1e6
 let idd_bias_ua = idd*1e6
-meas tran i1 find i(v.x1.vsense) at=9.55u
-meas tran i2 find i(v.x1.vsense) at=11.15u
-meas tran i3 find i(v.x1.vsense) at=13.95u
-meas tran ok1 find v(biasok) at=9.55u
-meas tran ok2 find v(biasok) at=11.15u
-meas tran ok3 find v(biasok) at=13.95u
-let rearm_ok = (i1 ge i90)*(i2 ge i90)*(i3 ge i90)*(ok1 gt half)*(ok2 gt half)*(ok3 gt half)
 echo "start_en_hi_us = $&start_en"
 echo "hold_end_hi_us = $&hold_end_us"
 echo "vbp_settle_hi_us = $&vbp_settle_hi_us"
@@ -129,15 +125,15 @@ echo "vrefc_settle_us = $&vrefc_settle_us"
 echo "vref_at_hold_end_mv = $&vref_at_hold_end_mv"
 echo "vrefc_at_hold_end_mv = $&vrefc_at_hold_end_mv"
 echo "idd_bias_ua = $&idd_bias_ua"
-echo "rearm_ok = $&rearm_ok"
 set start_worst = "$&start_en"
 
 * EN STEP, VOICE-DETECT MODE
+* Iref and VBP settle within 4 us of EN, so final values are taken from 5.5 us to 6 us.
 alter vmode dc = 0
-alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 8u $vfin ]
-tran 2n 7.9u
-meas tran ifin avg i(v.x1.vsense) from=7u to=7.9u
-meas tran vbpf avg v(vbp) from=7u to=7.9u
+alter @ven[pwl] = [ 0 0 100n 0 101n $vfin 6u $vfin ]
+tran 2n 6u
+meas tran ifin avg i(v.x1.vsense) from=5.5u to=6u
+meas tran vbpf avg v(vbp) from=5.5u to=6u
 let i90 = 0.9*ifin
 meas tran t90 when i(v.x1.vsense)=i90 rise=1
 let far = (abs(v(vbp)-vbpf) gt 0.02)*time
