@@ -331,3 +331,199 @@ comparator trip, 0.32 us after EN. Run alone from a scratch copy of the deck, it
 The deck gives that point alone a maximum step of 0.5 ns, because ``trtol`` sits in the
 ``[spice]`` table and would slow every run. The whole ``drift`` bench at slow_cold then ran to
 its end in 1,578 s and gave ``drift_hi`` = 1.47 % and ``drift_lo`` = 1.19 % (limit 3 %).
+
+Operating points from a pseudo-transient
+----------------------------------------
+
+Newton's operating point fails whenever vc_bias is in the netlist, because of its start-up latch,
+so ``bias`` and ``jitter`` take theirs from ``optran``, a transient from every node at 0 V with
+the sources at their DC values. ngspice repeats that transient before every analysis that needs
+an operating point, not only before ``op``: the landed ``bias`` bench ran its 20 us
+pseudo-transient eight times (``op``, four ``.ac`` and three ``tran``), which was most of its
+cost. A 20 us pseudo-transient takes 24 s of CPU and a 5 us one 7 s.
+
+The length was swept in trial decks that ran only the operating point and the two loop-gain
+sweeps, with ``signoff sim`` at each corner on the cells of commit 6b7f5dd (vc_comp and vc_timing
+extracted). Below 3 us the start-up has not ended (at 1 us START is still high at tt and
+slow_cold, at 2 us Iref is 9 to 17 % high). At 3 us the DC loop gain at slow_cold is 9 dB low, and
+at 4 us the OTA offset there is still 0.47 mV off its 20 us value. From 5 us every corner is within
+0.025 ° of phase margin, 0.1 dB of loop gain and 0.05 mV of offset of the 20 us values, so both
+benches use 5 us. VREF still creeps up through VREFC's time constant of about 6 us, and is up to
+0.46 mV short at 5 us (Iref up to 0.11 % low). Neither is a row.
+
+.. list-table:: ``bias`` operating point against the length of its pseudo-transient
+   :header-rows: 1
+
+   * - Corner
+     - optran (us)
+     - Iref (uA)
+     - VREF (V)
+     - PM voice-detect (deg)
+     - PM performance (deg)
+   * - tt
+     - 20
+     - 1.05218
+     - 0.419924
+     - 64.463
+     - 65.762
+   * - tt
+     - 5
+     - 1.05153
+     - 0.419636
+     - 64.474
+     - 65.782
+   * - slow_cold
+     - 20
+     - 0.88391
+     - 0.384868
+     - 64.977
+     - 66.262
+   * - slow_cold
+     - 5
+     - 0.88392
+     - 0.384833
+     - 64.976
+     - 66.267
+   * - fast_hot
+     - 20
+     - 1.24830
+     - 0.454877
+     - 64.759
+     - 66.067
+   * - fast_hot
+     - 5
+     - 1.24689
+     - 0.454414
+     - 64.771
+     - 66.091
+
+With the 5 us pseudo-transient, the EN-low pulses moved to ``bias_ramp`` (after its 100 us ramp,
+where ``rearm_ok`` is now printed) and the voice-detect EN step cut to 6 us, a ``bias`` run took
+82 s of CPU at each corner against 230 s for the landed bench on the same loaded machine, about
+0.36 of the old cost. Every other figure of ``bias`` moved by less than 0.15 % or 0.05 mV, and
+``start_us`` not at all. The final-value window of the performance-mode EN step stays at 7 to
+7.9 us, because at fast_hot VREF and VREFC are still settling at 6 us and a window at 5.5 to 6 us
+moved ``vrefc_settle_us`` from 4.70 to 3.78 us. Under the fault ``compensation`` the loop
+oscillates and ``bias_pm`` fails at every corner (18.9 ° at slow_cold, and no unity-gain
+crossing in performance mode at tt and fast_hot).
+
+Jitter estimate
+---------------
+
+We estimate the rms period jitter in performance mode from three ``.noise`` analyses, because
+ngspice has no periodic noise analysis and its devices make no noise in a transient. The bench
+holds two copies of the circuit.
+
+The bias domain is vc_bias, vc_timing and vc_comp as in the top, with ramp A held halfway by a
+source. It is settled by a 5 us pseudo-transient, which starts with every node at 0 V, so FAULT
+resets the start-up latch as at power-up, and the deck checks BIASOK, RUN and START after it.
+After 5 us Iref is within 0.1 % and VREFC within 0.7 mV of a 40 us settle at every corner, while at
+3 us Iref is still up to 0.6 % off. Both ``.noise`` runs of this domain take the same
+pseudo-transient as their operating point.
+
+The trip domain is a second vc_comp whose VBT and VREFC come from sources set to the settled
+values. Newton finds its operating points, the pseudo-transient is switched off for it, and a
+failed operating point stops the run. The trip point comes from one DC sweep of the held input
+(100 uV steps from VREFC − 100 mV to VREFC + 30 mV, then 1 uV steps) where OUT crosses VDD/2.
+The comparator trips 8 to 32 mV early over the corners. The gain from ``.noise`` must agree with
+the slope of the sweep within 10 % (it agrees within 0.03 %).
+
+Each share is the rms period error from 1 kHz to 10 GHz, divided by the period T:
+
+- Comparator: √2 · vn / (2 · VREFC), where vn is the output noise referred to ramp A through the
+  gain at the trip point. The two crossings of a period are made by different pairs.
+- Charging current: the noise current into the held ramp, weighted by sinc²(πfT) and divided by
+  the charging current.
+- VREFC: the noise on VREFC, weighted by cos²(πfT/2) and divided by VREFC.
+
+The shares add in power, which errs high, since VREF's noise moves VREFC and Iref the same way.
+Noise below 1 kHz is frequency wander over a 1 ms record and is left out. The charging-current
+share hardly depends on that edge (0.098 % from 1 kHz, 0.093 % from 100 kHz at tt), and flicker
+is about 1 % of it. Left out as well: the noise on VBT, the kT/C noise left on a ramp when its
+reset opens (about 0.011 % by hand), and voice-detect mode.
+
+.. list-table:: ``jitter`` with ``signoff sim`` on the cells of commit 6b7f5dd (vc_comp and vc_timing extracted)
+   :header-rows: 1
+
+   * - Corner
+     - period_jitter_pct
+     - Comparator (%)
+     - Charging current (%)
+     - VREFC (%)
+     - CPU a run (s)
+   * - tt
+     - 0.1009
+     - 0.0222
+     - 0.0979
+     - 0.0105
+     - 47
+   * - slow_cold
+     - 0.1074
+     - 0.0170
+     - 0.1056
+     - 0.0100
+     - 50
+   * - fast_hot
+     - 0.0954
+     - 0.0287
+     - 0.0903
+     - 0.0112
+     - 45
+
+The estimate is about twice the 0.05 % stretch row at every corner. The charging current's noise,
+about 2.6 pA/√Hz into the held ramp at tt and flat from 100 kHz to about 1 MHz, sets it, and most
+of that noise comes from vc_bias. A breakdown by device at 300 kHz and tt gives the reference
+diode 27 % of the noise power, the copy into R 21 %, the OTA 19 %, the sink 14 %, R and the VREFC
+resistor about 3 % each, and the eight mirror units of vc_timing about 10 %. Meeting the stretch
+would need a change to the current generator, such as filtering VBP toward the mirror outputs or
+narrowing the loop's noise band. The landed bench's bisection of 25 operating points fell back to
+transients at every step and took 45 CPU minutes a sign-off, with no figure at slow_cold.
+
+Measurement windows
+-------------------
+
+Edges fall at any phase, so a window holds n whole periods only if it spans n + 1 periods. The
+windows are sized at slow_cold, where the periods are longest (0.402 us and 1.579 us), and each
+mode is measured from 3 us after its event:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated (us)
+     - Events
+     - Periods measured
+   * - ``osc``
+     - 14.5
+     - EN at 0.45 us, MODE falls at 5.1 us
+     - three whole in each mode
+   * - ``drift``
+     - 12.8 a point, five points
+     - EN at 0.2 us, MODE falls at 4.9 us
+     - three performance, two voice-detect, at points up to 2 % slower than the corner
+   * - ``osc_mc``
+     - 4.5
+     - EN at 50 ns
+     - three at tt, with 3 sigma of mismatch
+
+With ``signoff sim`` on the cells of commit f345b21 (extracted core), ``osc`` printed every figure
+at tt and slow_cold and ``drift`` at slow_cold. At tt the figures agree with the 5 us windows of
+the clean-clone run of commit e3447e5 within 0.01 % (3.0226 and 0.76913 MHz). At slow_cold the
+performance-mode frequency reads 2.48082 MHz, 0.25 % below the 2.487 MHz measured from 5 us after
+EN, because the start-up preset lands above the final current and the OTA is still trimming it
+down at 3 us. The same settling moved ``drift`` at slow_cold from 1.94 to 1.49 % (performance)
+and 1.67 to 1.64 % (voice-detect). Both rows keep a wide margin to 3 %. The cells between those
+two runs differ only in devices merged with ``m`` (below), which leaves the circuit without
+mismatch as it was.
+
+Fewer devices
+-------------
+
+Device evaluation takes most of every run, so units whose mismatch carries no figure are one
+device with ``m`` in vc_bias: the three reference diode units and their cascodes, the three sink
+units, the three sink copies that set VBT and VBPC, and the eight units of the preset diode. The
+loop corrects the diode's and the sink's own mismatch, and VBT, VBPC and the preset set no
+ratio of the frequency. Copies made with ``m`` share one mismatch draw, so the units that set a
+ratio (the copy into R, the mirror outputs, the OTA and comparator pairs) stay separate
+instances. vc_bias went from 90 to 75 transistors. vc_comp and vc_timing are simulated from their
+extracted layout, so their schematics keep every unit, as LVS needs.
