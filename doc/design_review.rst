@@ -226,6 +226,88 @@ preset of R20.
        state itself, and hold lasts until the supply can run the comparator, with Q cleared.
      - ``startup_ramp`` in both modes at every corner (row ``startup_ramp``).
 
+Third round: the landed corners and the simulation budget
+---------------------------------------------------------
+
+With every transistor row met on the extracted core, the landed circuit and its benches were
+reviewed for the sign-off's time (R28 to R30), and one reviewer then worked cases through the
+plan's budget in simulated microseconds (R31 to R35). Each finding changed a bench or the plan's
+budget, and none changed a locked row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R28
+     - slow_cold. The jitter bench found the trip point by 25 operating points, each a transient
+       fallback on vc_bias's start-up latch: no figure at slow_cold, untrusted ones elsewhere,
+       45 CPU minutes a sign-off.
+     - minor
+     - One 5 us pseudo-transient settles the blocks, a second vc_comp fed from the settled VBT
+       and VREFC gives the trip point from one DC sweep and its noise from one ``.noise``, and
+       the charging current's and VREFC's noise come from their own ``.noise``
+       (``doc/bench_options.rst``, "Jitter estimate").
+     - ``jitter`` prints ``period_jitter_pct`` and its three shares at every corner, in under a
+       CPU minute a run (stretch row ``jitter_stretch``, printed as an estimate).
+   * - R29
+     - Every corner. ``bias`` took its operating points from a 20 us pseudo-transient, which
+       ngspice repeats before each of its eight analyses, so the fault ``compensation`` cost
+       32 CPU minutes.
+     - minor
+     - The pseudo-transient is 5 us, the shortest that settles the loop at every corner (shown
+       against 20 us in ``doc/bench_options.rst``), and the EN-low pulses moved to
+       ``bias_ramp``.
+     - ``bias`` (``pm_deg``, ``start_us``) at every corner; the fault ``compensation`` fails
+       ``bias_pm``; ``doc/bench_times.rst``.
+   * - R30
+     - 8 cores. The specification's 30 minutes for CI cannot be met with the locked rows on
+       ngspice, whose OSDI retries keep the step short.
+     - minor
+     - The sign-off holds the plan's budget of 560 CPU minutes and 90 minutes instead, and the
+       30-minute aim stays listed.
+     - ``ci_time`` in ``signoff/pending``; ``doc/bench_times.rst`` from the clean-clone run.
+   * - R31
+     - slow_cold. A 12 us ``osc`` holds at most two voice-detect periods and a 10 us drift point
+       none that ``drift_lo`` can use.
+     - serious
+     - Windows of n + 1 periods at slow_cold for n whole ones: ``osc`` 14.5 us, ``drift``
+       12.8 us a point (the plan's 12.6 us plus room for points up to 2 % slower than the
+       corner), ``osc_mc`` three periods from 3 us after EN.
+     - ``osc`` and ``drift`` print every figure at slow_cold (``doc/bench_options.rst``,
+       "Measurement windows"), and the clean-clone run.
+   * - R32
+     - A settling row that ends at 20 us plus three periods compares those periods with
+       themselves, so a slow drift would pass.
+     - minor
+     - ``startup`` and ``modechg`` keep their lengths, and a record outside CI compares the
+       frequency 20 us and 60 us after EN in both modes at every corner.
+     - ``make settle60`` (``benches/long/settle60.sp``), in ``doc/long_runs.rst``.
+   * - R33
+     - fast_hot. ``modechg`` at 0.5 ns took about 35 minutes, one run longer than a third of
+       the wall-time budget.
+     - minor
+     - No run over 40 minutes, the longest started first (the bench order of
+       ``signoff/vitalclock.toml``), and one recorded attempt at 1 ns at fast_hot.
+     - ``doc/bench_times.rst``; the attempt in ``doc/failures.rst``.
+   * - R34
+     - vc_ctrl as kit cells in every whole-circuit bench would add about 400 transistors.
+     - minor
+     - vc_ctrl joins one whole-circuit bench a corner through d_cosim, and its counts are shown in
+       Icarus.
+     - Comes with vc_ctrl, which is not built yet (``vc_ctrl`` in ``signoff/pending``).
+   * - R35
+     - The block benches with ``bias_ramp`` added up to 134 CPU minutes.
+     - minor
+     - The shorter pseudo-transient of R29, and vc_bias's units whose mismatch carries no figure
+       drawn as one device with ``m`` (90 to 75 transistors). Units that set a ratio stay
+       separate.
+     - ``doc/bench_times.rst``; ``fsigma_hi`` over the sign-off's 30 samples.
+
 Changes after the review
 ------------------------
 
