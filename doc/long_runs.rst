@@ -7,7 +7,7 @@ too. Every figure below is from the schematic unless it says otherwise.
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs the block benches ``bias``, ``comp`` and ``tff`` from
+``make crossings`` runs the block benches ``bias``, ``bias_ramp``, ``comp`` and ``tff`` from
 ``benches/long/crossings.toml`` at the crossings that the specification's ranges allow beside the
 three locked corners.
 
@@ -50,114 +50,121 @@ three locked corners.
      - 85
      - wcs
 
-The ``comp`` and ``tff`` runs below were made one bench and one crossing at a time with
-``signoff sim benches/long/crossings.toml BENCH --corner NAME`` on commit 81a0af7, that is with the
-previous vc_bias (NMOS-input OTA) and the previous vc_tff (113 devices). They have not been rerun
-with the present cells.
+All four block benches ran at the six crossings in one ``make crossings`` run
+(``signoff sim benches/long/crossings.toml bias bias_ramp comp tff``) on commit 6b7f5dd, whose
+cells are those of the sign-off (vc_bias with its merged units). The configuration simulates
+every block from its schematic. The runs shared the machine with other simulations at a lower
+priority, so their wall times (about 21 minutes for ``bias``, 8 for ``bias_ramp``, 5 for ``comp``
+and 3 for ``tff``) are not CPU times. ``bias`` was then the bench with the 20 us pseudo-transient
+and the EN-low pulses. No run stopped and no log holds an error.
 
-.. list-table:: ``comp``, ramp A loaded by its pair, VREFC from vc_bias
-   :header-rows: 1
-
-   * - Crossing
-     - td_hi (ns)
-     - td_lo (ns)
-     - Threshold hi, lo (mV)
-     - Start voltage hi, lo (mV)
-     - Ichg hi, lo (uA)
-     - Comparator current hi, lo (uA)
-   * - ss_1v3_cold
-     - 6.22
-     - 20.6
-     - 14.1, 11.8
-     - 1.12, -0.95
-     - 2.67, 0.672
-     - 11.0, 2.59
-   * - ff_1v1_hot
-     - 3.58
-     - 7.22
-     - 9.89, 5.07
-     - 0.90, -0.72
-     - 2.68, 0.682
-     - 12.0, 3.02
-   * - ss_bcs_1v1_cold
-     - 7.00
-     - 22.2
-     - 20.0, 15.9
-     - 1.88, -0.84
-     - 2.79, 0.702
-     - 10.1, 2.42
-   * - ss_bcs_1v3_cold
-     - 5.63
-     - 17.5
-     - 19.0, 14.9
-     - 1.24, -1.13
-     - 3.32, 0.830
-     - 12.9, 3.09
-   * - ff_wcs_1v1_hot
-     - 1.84
-     - 0.71
-     - 3.42, 0.34
-     - 0.92, -0.60
-     - 2.19, 0.559
-     - 10.8, 2.70
-   * - ff_wcs_1v3_hot
-     - 0.74
-     - -2.26
-     - 1.64, -1.33
-     - 0.73, -0.81
-     - 2.60, 0.661
-     - 13.4, 3.58
-
-The comparator works at every crossing. A negative delay is an early trip, which the clamp's
-static offset gives on purpose. The delay misses the plan's budgets of 5 ns and 20 ns at the cold
-crossings with bcs passives (7.0 ns and 22.2 ns), where Iref is highest but the devices are
-slowest. These are budgets of the plan, not limits, and drift at the locked corners holds.
-
-Every ``tff`` row (toggle, hold, mode and watchdog) was met at all six crossings, at 115 to 129 s
-of CPU a run.
-
-``bias`` with the OTA-driven vc_bias and both supply ramps at a 2 ns maximum step ran at the five
-other crossings in one ``signoff sim benches/long/crossings.toml bias`` run on the cells of commit
-86c03bf, before the copy into R was enlarged and the MIM on NG raised to 4 pF (commit 58cf243),
-five runs at a time beside other simulations, in 4,115 s of CPU (about 14 minutes a run). No run stopped. Every margin holds the 45 ° limit; the lowest, 54.4 ° at ss_bcs_1v3_cold in
-voice-detect mode, is just under the plan's aim of 55 °. The sixth crossing, ss_bcs_1v1_cold, was
-run once on the branch that brought the new generator, before the bench's ramp steps were changed:
-63.0 ° in voice-detect and 64.8 ° in performance mode, and 0.79 us.
-
-.. list-table:: ``bias`` at the crossings (schematic)
+.. list-table:: ``bias`` and ``bias_ramp`` at the crossings (schematic)
    :header-rows: 1
 
    * - Crossing
      - pm voice-detect (deg)
      - pm performance (deg)
      - start_us (us)
+     - rearm_ok
+     - bias_ramp start_us (us)
+     - VDD at BIASOK, 100 us ramp (V)
    * - ss_1v3_cold
-     - 58.3
-     - 60.1
-     - 0.72
+     - 60.3
+     - 61.7
+     - 0.94
+     - 1
+     - 0
+     - 0.910
    * - ff_1v1_hot
-     - 67.8
-     - 69.3
-     - 0.68
+     - 69.0
+     - 70.3
+     - 0.85
+     - 1
+     - 0
+     - 0.550
+   * - ss_bcs_1v1_cold
+     - 61.6
+     - 63.0
+     - 1.07
+     - 1
+     - 0
+     - 0.481
    * - ss_bcs_1v3_cold
-     - 54.4
-     - 56.3
-     - 0.59
-   * - ff_wcs_1v1_hot
-     - 70.6
-     - 72.0
+     - 56.4
+     - 57.8
      - 0.77
+     - 1
+     - 0
+     - 0.946
+   * - ff_wcs_1v1_hot
+     - 71.8
+     - 72.9
+     - 0.98
+     - 1
+     - 0
+     - 0.550
    * - ff_wcs_1v3_hot
-     - 66.7
-     - 68.3
-     - 0.62
+     - 68.1
+     - 69.4
+     - 0.79
+     - 1
+     - 0
+     - 0.650
 
-The crossings have not been rerun on the present cells. A start was made on a scratch copy of
-commit 58cf243 while the clean-clone run of ``.ci/run`` used all cores, at the lowest priority,
-and each ``bias`` run reached the 30-minute limit of ``signoff sim`` with under two minutes of
-CPU, so it gave no figure. At the three locked corners the present vc_bias gives 64.5 to 66.3 °
-(``doc/failures.rst``), 1.7 to 3.0 ° above the previous cells, which suggests but does not show
-that the crossings hold too.
+Every phase margin holds the 45 ° limit and the plan's 55 ° aim. The lowest, 56.4 ° at
+ss_bcs_1v3_cold in voice-detect mode, is 2 ° above the previous cells' 54.4 ° there, from the
+larger NG MIM. Every start is within 1.1 us of EN or of the 1 us ramp's end.
+
+.. list-table:: ``comp``, ramp A loaded by its pair, VREFC from vc_bias (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - td_hi, td_lo (ns)
+     - Threshold hi, lo (mV)
+     - Start voltage hi, lo (mV)
+     - Ichg hi, lo (uA)
+     - Comparator current hi, lo (uA)
+   * - ss_1v3_cold
+     - 5.90, 20.4
+     - 15.6, 12.6
+     - 1.20, -0.77
+     - 3.08, 0.714
+     - 12.4, 2.68
+   * - ff_1v1_hot
+     - 3.95, 9.07
+     - 13.8, 7.57
+     - 1.46, -0.50
+     - 3.19, 0.743
+     - 13.3, 3.05
+   * - ss_bcs_1v1_cold
+     - 6.59, 21.2
+     - 21.1, 16.5
+     - 1.88, -0.69
+     - 3.06, 0.739
+     - 11.3, 2.58
+   * - ss_bcs_1v3_cold
+     - 5.53, 17.4
+     - 20.0, 15.7
+     - 1.06, -0.96
+     - 3.48, 0.881
+     - 13.4, 3.10
+   * - ff_wcs_1v1_hot
+     - 2.99, 5.20
+     - 7.70, 3.12
+     - 1.53, -0.40
+     - 2.85, 0.629
+     - 12.5, 2.81
+   * - ff_wcs_1v3_hot
+     - 2.09, 1.99
+     - 6.23, 1.36
+     - 1.35, -0.60
+     - 3.27, 0.726
+     - 15.0, 3.56
+
+The comparator works at every crossing. Its delay misses the plan's budgets of 5 ns and 20 ns at
+the cold crossings (up to 6.59 ns and 21.2 ns at ss_bcs_1v1_cold), where the devices are slowest.
+These are budgets of the plan, not limits, and drift at the locked corners holds. Every ``tff``
+row (toggle, hold, mode and watchdog) was met at all six crossings.
 
 Mismatch
 --------
