@@ -10,28 +10,25 @@ Xh VSUP VSUP ENS MODES CLK vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
 
+* At fast_hot, the one corner at 1.3 V, both runs take a 0.5 ns maximum step. At 1 ns the
+* performance-mode run stopped with "timestep too small" at 47.5 us there.
+.csparam tmax = {vdd > 1.25 ? 0.5e-9 : 1e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * EN STEP, PERFORMANCE MODE
 * Four periods after 60 us at slow_cold
-tran 1n 62.2u 0 1n
+tran 1n 62.2u 0 $&tmax
 wrdata settle60_hi.dat v(CLK) v(xh.en) v(xh.mode)
 rusage time
-
-* The 0.5 ns step at 1.3 V follows startup, which stopped at 1 ns in voice-detect mode there.
-let vfinal = v(xh.en)[length(v(xh.en)) - 1]
-set tmax = 1n
-if vfinal > 1.25
-  set tmax = 0.5n
-end
 destroy all
 
 * EN STEP, VOICE-DETECT MODE
 alterparam mode = 0
 reset
-tran 1n 66.9u 0 $tmax
+tran 1n 66.9u 0 $&tmax
 wrdata settle60_lo.dat v(CLK) v(xh.en) v(xh.mode)
 rusage time
 .endc
