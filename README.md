@@ -116,14 +116,17 @@ make crossings        # block benches at the crossings of supply, temperature an
 make mismatch300      # osc_mc with 300 mismatch samples, sigma with its 95 % interval, duty spread
 make mismatch-budget  # each block's share of the frequency sigma, 30 samples a block
 make longruns         # the 100 us and 1 ms supply ramps at slow_cold
+make settle60         # start-up to 60 us after EN in both modes at the three corners
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45,
 KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in
-`signoff/pending`, which is where vitalclock stands now. `.ci/run` installs make and the Python
-packages (numpy, scipy, pytest, matplotlib) and runs `make test`. The targets below `make test`
-are too long for CI, and `doc/long_runs.rst` keeps their results.
+`signoff/pending`, which is where vitalclock stands now. Every target that runs Python first
+installs the packages that meas/ and the tests use (numpy, scipy, pytest, matplotlib) with pip,
+so `make sim` and `make test` run on a fresh machine that has signoff, ngspice, KLayout and the
+kit. `.ci/run` installs make and runs `make test`. The targets below `make test` are too long for
+CI, and `doc/long_runs.rst` keeps their results.
 
 ## Layout of the project
 
