@@ -277,3 +277,21 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   Fix: R is 5 % shorter (380 kohm), and the start-up resistor and the cascode bias resistor
   with it. ``osc`` at tt then gave 3.030 MHz and 0.7707 MHz (a scratch copy of the project at
   this change, ``signoff sim``).
+
+Benches and sign-off time
+-------------------------
+
+- **The jitter estimate had no figure at slow_cold.** Its trip point came from 25 operating
+  points, and each fell back to ngspice's transient operating point on vc_bias's start-up latch,
+  so the figures at tt and fast_hot were not trusted either, and the bench took 45 CPU minutes a
+  sign-off. Fix: one 5 us pseudo-transient settles the blocks, and a second vc_comp fed from the
+  settled VBT and VREFC gives the trip point from one DC sweep, with no fallback. The bench now
+  prints about 0.10 % at every corner in under a CPU minute (``doc/bench_options.rst``).
+- **The bias bench spent most of its time in one pseudo-transient.** ngspice repeats the
+  ``optran`` transient before every analysis that needs an operating point, so the 20 us one ran
+  eight times a run. Fix: 5 us, the shortest that settles the loop at every corner, and the
+  EN-low pulses moved to ``bias_ramp``. A run costs about 0.36 of what it did.
+- **The 60 us start-up record stopped at fast_hot.** The performance-mode run, at a 1 ns maximum
+  step, stopped with "timestep too small" at 47.5 us, past the 23.5 us that ``startup`` runs
+  there at 1 ns. Fix: both runs of ``benches/long/settle60.sp`` take 0.5 ns at fast_hot, as the
+  voice-detect runs of ``startup`` and ``disable`` do.
