@@ -1,8 +1,11 @@
 .subckt vc_tff VDD VSS EN MODE BIASOK OUT ENI HOLD SELA SELB RSTA RSTB MODEI MODEIB CLK
 
 * CLOCK INPUT
+* The pull-up is weak, so that clock_n rises over 1.5 ns or more on OUT's slow fall. With one four
+* times as strong, clock_n and the phases could switch within a single 1 ns time step at fast_hot,
+* and ngspice then stopped with "timestep too small".
 XIN clock_n OUT VSS VSS sg13_lv_nmos w=0.3u l=0.8u ; long, to limit the crowbar current on OUT's slow fall
-XIP clock_n OUT VDD VDD sg13_lv_pmos w=0.6u l=0.8u
+XIP clock_n OUT VDD VDD sg13_lv_pmos w=0.3u l=1.6u ; weak, for a defined slope on clock_n
 XCN clock clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCP clock clock_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
