@@ -4,7 +4,7 @@ Simulation settings
 Every bench runs with ``method=gear reltol=1e-3 chgtol=1e-16 trtol=5 rshunt=1e12`` (the ``[spice]``
 table of ``signoff/vitalclock.toml``) and a maximum step of 1 ns. The exceptions, each named in
 its deck with the stop that it mends, are: the 1.3 V, -20 C and 1.2 V, 27 C points of ``drift``
-(0.5 ns, see below); ``modechg`` at fast_hot (0.5 ns and a gmin of 100 pS); the voice-detect runs
+(0.5 ns, see below); the voice-detect runs
 of ``startup`` and ``disable`` at fast_hot (0.5 ns); the voice-detect run of
 ``startup_ramp`` (0.5 ns); the supply ramps of ``bias`` and ``bias_ramp`` (2 ns); and the ``tff`` bench,
 which sets ``trtol=1`` itself.

@@ -295,3 +295,19 @@ Benches and sign-off time
   step, stopped with "timestep too small" at 47.5 us, past the 23.5 us that ``startup`` runs
   there at 1 ns. Fix: both runs of ``benches/long/settle60.sp`` take 0.5 ns at fast_hot, as the
   voice-detect runs of ``startup`` and ``disable`` do.
+- **"Timestep too small" in ``modechg`` at fast_hot with a 1 ns step.** The run stopped at
+  21.13 us with gmin at 100 pS and at 36.88 us with the default gmin, both at node VDD and at the
+  same edge, the end of an OUT pulse in voice-detect mode. OUT falls slowly there (0.19 V/ns at
+  0.6 V), so the step had grown to 0.86 ns when clock_n, the output of vc_tff's clock input
+  inverter, began to rise. clock_n rose at up to 2.5 V/ns, so clock_n, clock and the phase NORs
+  switched within one step, and its first Newton iteration failed. A 20 fF MIM on the master
+  latch moved the stop to 51.11 us, at the same edge in performance mode. A 10 or 20 fF MIM on
+  clock_n ran through, but it also slowed clock_n's fall on OUT's rise, which sets the frequency,
+  and lowered f_hi at tt by 0.17 and 0.29 %. Fix: the clock input's pull-up is 0.3 um by 1.6 um
+  instead of 0.6 um by 0.8 um, so clock_n rises at no more than 1.3 V/ns. ``modechg`` now runs at
+  1 ns with the default gmin at every corner, in 588 s of CPU at fast_hot against 758 s at
+  0.5 ns on the same loaded machine, with 50.039 % and 0.00063 %. ``osc`` at tt moved by
+  +0.012 % (f_hi) and +0.021 % (f_lo), with the duty cycles unchanged, and the ``tff`` rows hold
+  at every corner (``signoff sim`` on scratch copies). The other runs at 0.5 ns (the voice-detect
+  runs of ``startup`` and ``disable`` at fast_hot, two points of ``drift``, ``settle60`` at
+  fast_hot) keep their step, since each was cured that way before this change.
