@@ -309,5 +309,6 @@ Benches and sign-off time
   0.5 ns on the same loaded machine, with 50.039 % and 0.00063 %. ``osc`` at tt moved by
   +0.012 % (f_hi) and +0.021 % (f_lo), with the duty cycles unchanged, and the ``tff`` rows hold
   at every corner (``signoff sim`` on scratch copies). The other runs at 0.5 ns (the voice-detect
-  runs of ``startup`` and ``disable`` at fast_hot, two points of ``drift``, ``settle60`` at
+  runs of ``startup`` and ``disable`` at fast_hot, the 1.2 V, 27 C and 1.3 V, -20 C points of
+  ``drift``, ``settle60`` at
   fast_hot) keep their step, since each was cured that way before this change.
