@@ -87,8 +87,9 @@ passives.
 A start of 0 us means that Iref was already within 90 % when VDD reached 99 % of its final
 value. Every frequency is measured from 3 us after its event, and at slow_cold the performance
 frequency is then still 0.35 % below its value 20 us later (`doc/long_runs.rst`). The design aims
-of the plan are met but in one place, the performance-mode drift at fast_hot (aim 2 %); the row is
-met. The jitter estimate is dominated by the charging current's noise, most of it from the
+of the plan are missed in three places, each with its row met: the frequency sigma (aim 0.75 %),
+the performance-mode drift at fast_hot (aim 2 %) and the supply currents at tt (aims 23 uA and
+8.7 uA). The jitter estimate is dominated by the charging current's noise, most of it from the
 current generator (`doc/bench_options.rst`).
 
 That run ended in SIGNOFF OPEN for the whole circuit, with everything that failed listed in
