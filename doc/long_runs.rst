@@ -52,8 +52,9 @@ three locked corners.
 
 All four block benches ran at the six crossings in one ``make crossings`` run
 (``signoff sim benches/long/crossings.toml bias bias_ramp comp tff``) on commit 6b7f5dd, whose
-cells are those of the sign-off (vc_bias with its merged units). The configuration simulates
-every block from its schematic. The runs shared the machine with other simulations at a lower
+vc_bias, vc_comp and vc_timing are those of the sign-off (vc_bias with its merged units). The
+configuration simulates every block from its schematic. ``tff`` ran again on commit bd2104d,
+after the clock input's pull-up in vc_tff was weakened (``doc/failures.rst``). The runs shared the machine with other simulations at a lower
 priority, so their wall times (about 21 minutes for ``bias``, 8 for ``bias_ramp``, 5 for ``comp``
 and 3 for ``tff``) are not CPU times. ``bias`` was then the bench with the 20 us pseudo-transient
 and the EN-low pulses. No run stopped and no log holds an error.
@@ -164,7 +165,8 @@ larger NG MIM. Every start is within 1.1 us of EN or of the 1 us ramp's end.
 The comparator works at every crossing. Its delay misses the plan's budgets of 5 ns and 20 ns at
 the cold crossings (up to 6.59 ns and 21.2 ns at ss_bcs_1v1_cold), where the devices are slowest.
 These are budgets of the plan, not limits, and drift at the locked corners holds. Every ``tff``
-row (toggle, hold, mode and watchdog) was met at all six crossings.
+row (toggle, hold, mode and watchdog) was met at all six crossings, with both the previous and the
+present clock input.
 
 Mismatch
 --------
