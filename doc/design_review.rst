@@ -291,9 +291,12 @@ budget, and none changed a locked row.
      - fast_hot. ``modechg`` at 0.5 ns took about 35 minutes, one run longer than a third of
        the wall-time budget.
      - minor
-     - No run over 40 minutes, the longest started first (the bench order of
-       ``signoff/vitalclock.toml``), and one recorded attempt at 1 ns at fast_hot.
-     - ``doc/bench_times.rst``; the attempt in ``doc/failures.rst``.
+     - No run over 40 minutes, and one recorded attempt at 1 ns at fast_hot, which cured the
+       stop with a weaker clock input pull-up in vc_tff. signoff starts the runs in the order of
+       the rows that use them, so the longest cannot be put first from the configuration. The
+       longest run, ``drift`` at fast_hot, took 10.9 minutes.
+     - ``doc/bench_times.rst``; the attempt in ``doc/failures.rst``; ``modechg`` at 1 ns at
+       every corner.
    * - R34
      - vc_ctrl as kit cells in every whole-circuit bench would add about 400 transistors.
      - minor
