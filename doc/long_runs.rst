@@ -168,6 +168,57 @@ These are budgets of the plan, not limits, and drift at the locked corners holds
 row (toggle, hold, mode and watchdog) was met at all six crossings, with both the previous and the
 present clock input.
 
+Settling 60 us after EN
+-----------------------
+
+``startup`` and ``modechg`` judge every period from 20 us after their event against the mean of
+the last three periods of the run, so a slow drift of the frequency beyond the run would pass.
+``make settle60`` runs ``benches/long/settle60.sp``, an EN step in each mode followed to 60 us
+plus four periods, and compares the frequency over three periods from 20 us after EN with the
+same over three periods from 60 us. It ran once at the three corners on commit bd2104d
+(vc_comp and vc_timing extracted), beside other simulations, in 22, 21 and 31 minutes of wall
+time (tt, slow_cold, fast_hot). At fast_hot both runs take a 0.5 ns step, because a first run on
+commit 6b7f5dd stopped at 47.5 us of the performance-mode run at 1 ns (``doc/failures.rst``).
+
+.. list-table:: Frequency 20 us and 60 us after EN (MHz), and the change between them
+   :header-rows: 1
+
+   * - Corner
+     - Performance, 20 us
+     - Performance, 60 us
+     - Change (%)
+     - Voice-detect, 20 us
+     - Voice-detect, 60 us
+     - Change (%)
+   * - tt
+     - 3.0248
+     - 3.0249
+     - 0.0053
+     - 0.76912
+     - 0.76915
+     - 0.0036
+   * - slow_cold
+     - 2.4896
+     - 2.4903
+     - 0.0260
+     - 0.63329
+     - 0.63341
+     - 0.0183
+   * - fast_hot
+     - 3.7190
+     - 3.7190
+     - -0.0003
+     - 0.95313
+     - 0.95312
+     - -0.0001
+
+Every change is within 0.1 %, so the final value of the settling rows stands. The largest, at
+slow_cold, is the tail of VREF and VREFC settling through the divider and filter. The frequency
+3 us after EN, where ``osc`` and ``drift`` measure, is still 0.35 % below the 20 us value at
+slow_cold in performance mode (2.4809 against 2.4896 MHz). The same runs on commit 6b7f5dd,
+before the clock input of vc_tff changed, gave changes within 0.001 % of these at tt and
+slow_cold.
+
 Mismatch
 --------
 
