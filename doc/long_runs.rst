@@ -222,20 +222,39 @@ slow_cold.
 Mismatch
 --------
 
-``make mismatch300`` runs ``osc_mc`` at tt with 300 samples and prints the frequency sigma with
-its 95 % interval, and the duty cycle's spread (``python3 -m meas.mismatch``). It has not been
-run. The 30 sign-off samples took 6,086 s of CPU on the present cells (5.2 us a run, beside other
-simulations), so 300 samples need about 17 hours of CPU.
+``make mismatch300`` runs ``osc_mc`` at tt with 300 samples (fixed seeds, the sign-off's 30 among
+them) and prints the frequency sigma with its 95 % interval, and the duty cycle's spread
+(``python3 -m meas.mismatch``). It ran once to its end on commit bd2104d, with vc_comp and
+vc_timing extracted, beside other simulations at a higher priority (1.2 to 3.8 minutes of wall
+time a sample).
+
+.. list-table:: ``osc_mc`` at tt, performance mode, 300 samples (extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Mean frequency
+     - 3.0232 MHz (2.9539 to 3.0850 over the samples)
+   * - sigma/mean
+     - 0.808 %, 95 % interval 0.748 to 0.879 %
+   * - Duty cycle, mean
+     - 49.88 %
+   * - Duty cycle, mean ± 3 sigma
+     - 49.39 to 50.36 % (limit 47 to 53 %)
+   * - Duty cycle, lowest and highest sample
+     - 49.46 and 50.27 %
+
+The frequency sigma holds the 1.0 % limit with its whole interval, and misses the plan's aim of
+0.75 % by a little. The sign-off's 30 samples of the same commit gave 0.795 %. Every sample stays
+above the typical corner's lower limit of 2.918 MHz, and the duty cycle keeps more than 2.6
+points to either limit at three sigma.
 
 ``make mismatch-budget`` runs 30 samples with mismatch drawn in one block at a time (``mm_ok=0``
 on every kit device of the other blocks, in a copy of the project under ``build/mismatch``), on
-the schematic, and prints each block's sigma. It ran once, on the cells of the sign-off
-(unchanged since commit e1fb538), with the four blocks side by side and two samples at a time
-each, beside other simulations, and was ended after 50 minutes, when 16 or 17 of the 30 samples
-of each block had finished. The figures below are computed from the finished samples (their
-``post.log``), with the 95 % interval of a sigma from that many samples.
+the schematic, and prints each block's sigma. It ran to its end on commit bd2104d, one block after
+another with four samples at a time, beside other simulations.
 
-.. list-table:: Frequency sigma/mean at tt, performance mode, mismatch in one block only
+.. list-table:: Frequency sigma/mean at tt, performance mode, mismatch in one block only (schematic)
    :header-rows: 1
 
    * - Block with mismatch
@@ -244,41 +263,33 @@ of each block had finished. The figures below are computed from the finished sam
      - sigma/mean (%)
      - 95 % interval (%)
    * - vc_bias
-     - 17
-     - 3.1810
-     - 0.712
-     - 0.53 to 1.08
+     - 30
+     - 3.1723
+     - 0.345
+     - 0.27 to 0.46
    * - vc_comp
-     - 16
-     - 3.1777
-     - 0.479
-     - 0.35 to 0.74
+     - 30
+     - 3.1743
+     - 0.506
+     - 0.40 to 0.68
    * - vc_timing
-     - 16
-     - 3.1769
-     - 0.316
-     - 0.23 to 0.49
+     - 30
+     - 3.1702
+     - 0.343
+     - 0.27 to 0.46
    * - vc_tff
-     - 16
-     - 3.1784
-     - 0.008
-     - 0.006 to 0.012
+     - 30
+     - 3.1718
+     - 0.009
+     - 0.008 to 0.013
 
-The sum in quadrature is 0.92 %, against 1.07 % from the sign-off's 30 samples on the extracted
-core (95 % interval 0.85 to 1.43 %), so the four shares account for the whole within their
-spread. vc_bias carries the largest share and vc_comp the next, while the computed budget below
-had the mirror units of vc_timing first: it underrates the current generator (R, the copy into
-R, the OTA's offset) and the comparator, and overrates the mirror outputs. The mean frequency on
-the schematic is about 5 % above the extracted core's 3.028 MHz, because R is centred on the
-extracted ramps (``doc/failures.rst``).
-
-Since that run, the copy into R in vc_bias has four times its area at the same W/L
-(``doc/failures.rst``). By the kit's formula and the operating point at tt, that takes its share
-from 0.59 % to 0.29 % and the vc_bias share from about 0.70 % to 0.47 %, which with the other
-three shares above gives 0.74 %. The sign-off's 30 samples on the extracted core gave 0.863 %
-(95 % interval 0.69 to 1.16 %) with the new copy, first with ``signoff sim`` on a scratch copy of
-the cells and then, with the same samples and figure, in the clean-clone run of ``.ci/run`` on
-commit e3447e5. The per-block budget has not been rerun on the present cells.
+The sum in quadrature is 0.70 %, against 0.808 % from the 300 samples on the extracted core, so
+the four shares account for most of the whole within their spread. The comparator now carries
+the largest share. vc_bias fell from 0.71 % in the earlier partial run (17 samples, on the cells
+of commit e1fb538) to 0.35 %, as the copy into R at four times its area predicted (0.47 % by the
+kit's formula). The mean frequency on the schematic is about 5 % above the extracted core's,
+because R is centred on the extracted ramps (``doc/failures.rst``). The comparator's pairs and
+load are the next terms to grow if the 0.75 % aim is to be reached.
 
 The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
 
