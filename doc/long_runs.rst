@@ -286,12 +286,12 @@ another with four samples at a time, beside other simulations.
 The sum in quadrature is 0.70 %, against 0.808 % from the 300 samples on the extracted core, so
 the four shares account for most of the whole within their spread. The comparator now carries
 the largest share. vc_bias fell from 0.71 % in the earlier partial run (17 samples, on the cells
-of commit e1fb538) to 0.35 %, as the copy into R at four times its area predicted (0.47 % by the
-kit's formula). The mean frequency on the schematic is about 5 % above the extracted core's,
+of commit e1fb538) to 0.35 %, further than the 0.47 % that the kit's formula predicted for the
+copy into R at four times its area. The mean frequency on the schematic is about 5 % above the extracted core's,
 because R is centred on the extracted ramps (``doc/failures.rst``). The comparator's pairs and
 load are the next terms to grow if the 0.75 % aim is to be reached.
 
-The budget below was computed by hand from the kit's coefficients before that run, and is kept as it was.
+The budget below was computed by hand from the kit's coefficients before any of these runs, and is kept as it was.
 
 .. list-table::
    :header-rows: 1
