@@ -63,7 +63,8 @@ is run with ``signoff sim`` while designing.
      - serious
      - bias_start counts from VDD at 99 %. The start-up senses the level and re-arms below about
        30 % of Iref.
-     - ``bias`` (EN step, supply ramps of 1 us, 100 us and 1 ms, EN-low pulses).
+     - ``bias`` (EN step, 1 us supply ramp), ``bias_ramp`` (100 us ramp, EN-low pulses), and
+       the 1 ms ramp of ``make longruns`` (``doc/long_runs.rst``).
    * - R7
      - MODE rises within the comparator's trip in voice-detect mode and the flip-flop toggles
        twice, giving a CLK pulse of a few ns.
@@ -162,8 +163,9 @@ is run with ``signoff sim`` while designing.
      - A watchdog in vc_tff asserts hold, whatever EN and Q are, when OUT stays high for about
        1 us, then releases once the ramps are reset.
      - ``stall`` (forced stuck state with EN high, and with EN taken low) at every corner, with
-       the rows ``stall_recover`` and ``stall_disable``. The 1 ms ramp at slow_cold is the
-       ``make longruns`` target, which has not been run yet and stands in ``signoff/pending``.
+       the rows ``stall_recover`` and ``stall_disable``. The 1 ms ramp at slow_cold
+       (``make longruns``) ran on commit bd2104d: CLK started at 0.903 V and settled within
+       0.061 % (``doc/long_runs.rst``).
 
 Second round: the specified current generator
 ---------------------------------------------

@@ -322,18 +322,24 @@ Long supply ramps
 -----------------
 
 ``make longruns`` runs ``benches/long/ramp_100us.sp`` and ``benches/long/ramp_1ms.sp`` at
-slow_cold from ``benches/long/long.toml``, which simulates every block from its schematic. Each
-ramps the supply from zero with EN high in performance mode and measures the frequency 20 us
-after VDD reaches 99 %.
+slow_cold from ``benches/long/long.toml``, which simulates vc_comp and vc_timing from their
+extracted layout, as the sign-off does. Each ramps the supply from zero with EN high in
+performance mode and measures the frequency 20 us after VDD reaches 99 %.
+
+The 1 ms ramp ran once to its end, with ``signoff sim benches/long/long.toml ramp_1ms --corner
+slow_cold`` on commit bd2104d, in 6,300 s of ngspice's analysis time on one thread (105 minutes
+of wall time, at normal priority beside lower-priority runs). The deck stops every 100 us to
+print its time and write what it has. The first 700 us, with the supply below 0.77 V, took
+2,400 s, and the 225 us after CLK started about 14.7 s a simulated microsecond. The first CLK
+edge came at 820.8 us, at a supply of 0.903 V, and CLK ran from there on at the slow_cold period.
+20 us after the supply reached 99 %, the worst period was within 0.061 % of the final frequency,
+2.4907 MHz, which is within 0.03 % of the 2.4903 MHz that ``settle60`` gives 60 us after an EN
+step at the same corner.
 
 The 100 us ramp ran once, with ``signoff sim benches/long/long.toml ramp_100us --corner
-slow_cold`` on a scratch copy of the cells of commit 58cf243, beside other simulations, in
-2,166 s of CPU (17 s a simulated microsecond, 125 us in all). The first full-swing edge came at
-82.8 us, at a supply of 0.911 V, and CLK ran from there on. 20 us after the supply reached
-99 %, the worst period was within 0.109 % of the final frequency, 2.6125 MHz (schematic, about
-5 % above the extracted core at that corner, as in the mismatch runs above).
-
-The 1 ms ramp has not been run. CLK ran for the last 42 us of the 100 us run. Taking those at
-about 30 s of CPU a microsecond, as in the other whole-circuit runs, leaves about 11 s a
-microsecond for the first 83 us, before CLK starts. The 1 ms ramp reaches 0.911 V at 828 us, so
-the same rates give about 15,000 s, or 4 hours, of CPU on one thread.
+slow_cold`` on a scratch copy of the cells of commit 58cf243, when ``long.toml`` still simulated
+every block from its schematic, beside other simulations, in 2,166 s of CPU (125 us in all). The
+first full-swing edge came at 82.8 us, at a supply of 0.911 V, and CLK ran from there on. 20 us
+after the supply reached 99 %, the worst period was within 0.109 % of the final frequency,
+2.6125 MHz (schematic, about 5 % above the extracted core at that corner, as in the mismatch runs
+above). It has not been rerun on the present cells.
