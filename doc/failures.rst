@@ -286,13 +286,18 @@ Benches and sign-off time
   so the figures at tt and fast_hot were not trusted either, and the bench took 45 CPU minutes a
   sign-off. Fix: one 5 us pseudo-transient settles the blocks, and a second vc_comp fed from the
   settled VBT and VREFC gives the trip point from one DC sweep, with no fallback. The bench now
-  prints about 0.10 % at every corner in under a CPU minute (``doc/bench_options.rst``).
+  prints 0.101, 0.107 and 0.095 % (tt, slow_cold, fast_hot) in under a CPU minute a run, with
+  vc_comp and vc_timing extracted, in both clean-clone runs of ``.ci/run`` (commits bd2104d and
+  980ce4f, ``doc/bench_options.rst``).
 - **The bias bench spent most of its time in one pseudo-transient.** ngspice repeats the
   ``optran`` transient before every analysis that needs an operating point, so the 20 us one ran
   eight times a run. Fix: 5 us, the shortest that settles the loop at every corner, and the
-  EN-low pulses moved to ``bias_ramp``. A run costs about 0.36 of what it did.
+  EN-low pulses moved to ``bias_ramp``. A run costs about 0.36 of what it did (``signoff sim``
+  at each corner on commit 6b7f5dd, extracted core, against the landed bench on the same loaded
+  machine).
 - **The 60 us start-up record stopped at fast_hot.** The performance-mode run, at a 1 ns maximum
-  step, stopped with "timestep too small" at 47.5 us, past the 23.5 us that ``startup`` runs
+  step, stopped with "timestep too small" at 47.5 us (``make settle60`` on commit 6b7f5dd,
+  extracted core), past the 23.5 us that ``startup`` runs
   there at 1 ns. Fix: both runs of ``benches/long/settle60.sp`` take 0.5 ns at fast_hot, as the
   voice-detect runs of ``startup`` and ``disable`` do.
 - **"Timestep too small" in ``modechg`` at fast_hot with a 1 ns step.** The run stopped at
@@ -300,7 +305,8 @@ Benches and sign-off time
   same edge, the end of an OUT pulse in voice-detect mode. OUT falls slowly there (0.19 V/ns at
   0.6 V), so the step had grown to 0.86 ns when clock_n, the output of vc_tff's clock input
   inverter, began to rise. clock_n rose at up to 2.5 V/ns, so clock_n, clock and the phase NORs
-  switched within one step, and its first Newton iteration failed. A 20 fF MIM on the master
+  switched within one step, and its first Newton iteration failed (scratch runs of ``modechg``
+  on commit 6b7f5dd, extracted core). A 20 fF MIM on the master
   latch moved the stop to 51.11 us, at the same edge in performance mode. A 10 or 20 fF MIM on
   clock_n ran through, but it also slowed clock_n's fall on OUT's rise, which sets the frequency,
   and lowered f_hi at tt by 0.17 and 0.29 %. Fix: the clock input's pull-up is 0.3 um by 1.6 um
@@ -308,7 +314,10 @@ Benches and sign-off time
   1 ns with the default gmin at every corner, in 588 s of CPU at fast_hot against 758 s at
   0.5 ns on the same loaded machine, with 50.039 % and 0.00063 %. ``osc`` at tt moved by
   +0.012 % (f_hi) and +0.021 % (f_lo), with the duty cycles unchanged, and the ``tff`` rows hold
-  at every corner (``signoff sim`` on scratch copies). The other runs at 0.5 ns (the voice-detect
+  at every corner (``signoff sim`` on scratch copies of commit 6b7f5dd with the changed vc_tff,
+  vc_comp and vc_timing extracted). The clean-clone runs of ``.ci/run`` on commits bd2104d and
+  980ce4f gave ``modechg`` at 1 ns the same 50.039 % and 0.00063 % at fast_hot. The other runs
+  at 0.5 ns (the voice-detect
   runs of ``startup`` and ``disable`` at fast_hot, the 1.2 V, 27 C and 1.3 V, -20 C points of
   ``drift``, ``settle60`` at
   fast_hot) keep their step, since each was cured that way before this change.

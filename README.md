@@ -80,8 +80,8 @@ passives.
 | CLK stopped low after EN falls in the stuck state (us) | at most 5 (own row) | 0.96 | 1.61 | 0.52 | met |
 | Oscillating after a 10 us supply ramp with an EN-low pulse | 1 (own row) | 1 | 1 | 1 | met |
 | vc_tff toggle, hold, mode and watchdog checks | 1 each (own rows) | 1 | 1 | 1 | met |
-| Comparator delay, performance mode, vc_comp alone, extracted (ns) | 0 to 15 (own row) | | | 2.54 (least), 11.01 (most) | met |
-| Ramp current over reference current, vc_timing alone, extracted | 2.6 to 2.733 (own row) | | | 2.649 (least), 2.651 (most) | met |
+| Comparator delay, performance mode, vc_comp alone, extracted (ns) | 0 to 15 (own row) | 7.26 | 11.01 | 2.54 | met |
+| Ramp current over reference current, vc_timing alone, extracted | 2.6 to 2.733 (own row) | 2.651 | 2.650 | 2.649 | met |
 | Model against transistors, control logic | | | | | not built, pending |
 
 A start of 0 us means that Iref was already within 90 % when VDD reached 99 % of its final
