@@ -123,7 +123,10 @@ A second whole run, on commit 980ce4f, whose changes against bd2104d are in docu
 ``signoff/pending`` and in a comment of the configuration, gave the same figures to the last
 digit in 27.9 minutes of wall time and 10,891 s of user CPU (181.5 minutes), with 178 minutes in
 ngspice and the longest run at 12.4 minutes, so the machine's speed varies by about a tenth
-between runs. In the first run the ngspice runs add up to 159 minutes of CPU. Runs started in the order of the rows that use
+between runs. A third, on commit ca28288 (notes only against 980ce4f), with HOME set to a folder
+that did not exist, again gave the same figures, in 32.7 minutes of wall time and 214 minutes of
+user CPU, so the 30-minute aim is not met every time even on this machine. In the first run the
+ngspice runs add up to 159 minutes of CPU. Runs started in the order of the rows that use
 them, locked rows first (``osc``, ``drift``, ``osc_mc``, ``startup``, ``modechg`` and so on),
 whatever the bench order of the configuration, and the longest run, ``drift`` at fast_hot, took
 10.9 minutes. The drawn blocks' own configurations took under a minute each, and pytest and the

@@ -94,8 +94,8 @@ current generator (`doc/bench_options.rst`).
 
 That run ended in SIGNOFF OPEN for the whole circuit, with everything that failed listed in
 `signoff/pending` (the model and the control logic, which are not built yet), and in SIGNOFF PASS
-for both drawn blocks. It took 25.6 minutes and 163.5 CPU minutes, and a second run on commit
-980ce4f gave the same figures in 27.9 minutes. The planted fault
+for both drawn blocks. It took 25.6 minutes and 163.5 CPU minutes. Runs on commits 980ce4f and
+ca28288 gave the same figures in 27.9 and 32.7 minutes (`ci_time` in `signoff/pending`). The planted fault
 `compensation` was caught: `bias_pm` falls to 18.9 ° at slow_cold, and at tt and fast_hot its
 measure finds no unity-gain crossing in performance mode. The layout fault `layout_gates` was
 caught by LVS.
