@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget clean
+.PHONY: all sim test pytest python-packages signoff layout layout-plots ctrl longruns settle60 crossings mismatch300 mismatch-budget clean
 
 all: test
 
@@ -27,6 +27,13 @@ layout:
 
 layout-plots: layout
 	$(KLAYOUT) -r layout/plot.py
+
+# CONTROL LOGIC
+# The two command benches of vc_ctrl, outside signoff. Their output goes to build/ctrl_tb and
+# build/flow.
+ctrl:
+	$(PYTHON) rtl/ctrl_tb.py
+	$(PYTHON) flow/run.py
 
 # CI
 test: pytest signoff
