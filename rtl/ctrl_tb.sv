@@ -60,6 +60,8 @@ module ctrl_tb;
     int falls_on_hold = 0;         // hold entered with READY high
     int held_mode_changes = 0;     // count after hold in a mode other than before hold
     int short_modei_pulses = 0;    // MODEI held one CLK period only
+    int unseen_modei_pulses = 0;   // MODEI pulses between two rising CLK edges
+    int modei_moves = 0;           // MODEI changes since the last rising CLK edge
     int mode_pulses = 0;           // MODE pulses shorter than a CLK period
     int en_pulses = 0;
     int clk_edges = 0;
@@ -98,9 +100,14 @@ module ctrl_tb;
         edge_index = 0;
     end
 
+    always @(modei) if (hold_dut === 1'b0) modei_moves++;
+
     always @(posedge clk) begin
         clk_edges++;
         if (hold_dut === 1'b0) begin
+            if (edge_index > 0 && modei_moves >= 2 && modei == sampled[0])
+                unseen_modei_pulses++;
+            modei_moves = 0;
             edge_index++;
             sampled = {sampled[2:0], modei};
             if (edge_index == 1) begin
@@ -274,6 +281,7 @@ module ctrl_tb;
         $display("READY falls on hold: %0d", falls_on_hold);
         $display("counts after hold in a mode changed during hold: %0d", held_mode_changes);
         $display("MODEI pulses of one CLK period: %0d", short_modei_pulses);
+        $display("MODEI pulses between two rising CLK edges, not seen: %0d", unseen_modei_pulses);
         $display("MODE pulses shorter than a CLK period: %0d, EN-low pulses: %0d",
                  mode_pulses, en_pulses);
         $display("rising CLK edges: %0d, simulated time: %0.1f us", clk_edges, $realtime / 1000.0);
