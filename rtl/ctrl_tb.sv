@@ -146,7 +146,7 @@ module ctrl_tb;
         last_rise = $realtime;
         #(CheckDelay);
         if (hold_dut === 1'b0 && ready !== expected)
-            fail($sformatf("READY %s after rising edge %0d of the count from edge %0d",
+            fail($sformatf("READY %0s after rising edge %0d of the count from edge %0d",
                            expected ? "low" : "high", edge_index - count_start + 1,
                            count_start));
     end
