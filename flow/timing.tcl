@@ -17,4 +17,6 @@ report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -dig
 report_check_types -max_slew -max_capacitance -max_fanout -violators \
   >> $::env(CTRL_REPORTS)/timing_$corner.rpt
 
-puts [format "corner %s setup %.4f hold %.4f" $corner [sta::worst_slack -max] [sta::worst_slack -min]]
+set setup [sta::worst_slack -max]
+set hold [sta::worst_slack -min]
+puts [format "corner %s setup %.4f hold %.4f" $corner $setup $hold]

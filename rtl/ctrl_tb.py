@@ -27,8 +27,8 @@ def run(command, log):
 
 def simulate(name, sources, figure, work):
     image = work / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + [str(s) for s in sources],
-        work / f"{name}_compile.log")
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)]
+    run(command + [str(source) for source in sources], work / f"{name}_compile.log")
     text = run(["vvp", "-n", str(image)], work / f"{name}.log")
     match = re.search(rf"^{figure} = (\d+)$", text, re.MULTILINE)
     if not match:
