@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
+CTRL_VVP := build/ctrl/vc_ctrl.vvp
 
 .PHONY: all sim test pytest python-packages signoff layout layout-plots ctrl longruns settle60 crossings mismatch300 mismatch-budget clean
 
@@ -13,7 +14,7 @@ python-packages:
 		numpy scipy pytest matplotlib
 
 # TYPICAL OSCILLATION
-sim: python-packages layout
+sim: python-packages layout $(CTRL_VVP)
 	signoff sim signoff/vitalclock.toml osc --corner tt
 	$(PYTHON) -m meas.plot $(OSC_RUN)/osc.dat doc/osc_tt.png
 
@@ -35,13 +36,20 @@ ctrl:
 	$(PYTHON) rtl/ctrl_tb.py
 	$(PYTHON) flow/run.py
 
+# CONTROL LOGIC FOR THE TRANSISTOR BENCHES
+# modechg runs vc_ctrl's RTL in Icarus through d_cosim, which needs a timescale.
+$(CTRL_VVP): rtl/vc_ctrl.sv
+	mkdir -p $(dir $@)
+	printf '`timescale 1ns/1ps\n' > $(dir $@)timescale.sv
+	iverilog -g2012 -o $@ $(dir $@)timescale.sv rtl/vc_ctrl.sv
+
 # CI
 test: pytest signoff
 
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: python-packages layout
+signoff: python-packages layout $(CTRL_VVP)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -55,17 +63,17 @@ CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_h
 crossings: python-packages
 	signoff sim benches/long/crossings.toml bias bias_ramp comp tff --corner $(CROSSINGS)
 
-mismatch300: python-packages layout
+mismatch300: python-packages layout $(CTRL_VVP)
 	signoff sim signoff/vitalclock.toml osc_mc --corner tt --samples 300 --out build/mismatch/all300
 	$(PYTHON) -m meas.mismatch build/mismatch/all300
 
-mismatch-budget: python-packages layout
+mismatch-budget: python-packages layout $(CTRL_VVP)
 	$(PYTHON) benches/long/mismatch_budget.py 30
 
-longruns: python-packages layout
+longruns: python-packages layout $(CTRL_VVP)
 	signoff sim benches/long/long.toml ramp_100us ramp_1ms --corner slow_cold
 
-settle60: python-packages layout
+settle60: python-packages layout $(CTRL_VVP)
 	signoff sim benches/long/long.toml settle60 --corner tt,slow_cold,fast_hot
 
 clean:

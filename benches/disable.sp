@@ -1,5 +1,6 @@
 vitalclock disable: EN taken low in each mode, CLK must stop low without a short pulse
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 .param mode0=1 toff=5.11u
@@ -7,7 +8,7 @@ VSUP VSUP 0 {vdd}
 VDDX VDDX 0 {vdd}
 VEN ENS 0 pwl(0 0 0.2u 0 0.201u {vdd} {toff} {vdd} {toff+1n} 0)
 VMODE MODES 0 {mode0*vdd}
-Xh VSUP VDDX ENS MODES CLK vc_harness
+Xh VSUP VDDX ENS MODES CLK READY vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
 

@@ -1,5 +1,6 @@
 vitalclock drift: frequency at 1.2 V 27 C and at the four supply and temperature extremes
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 * Each run: performance mode from 0.2 us, voice-detect mode from 4.9 us. Each mode settles for
@@ -10,7 +11,7 @@ VSUP VSUP 0 {vdd}
 VDDX VDDX 0 {vdd}
 VEN ENS 0 pwl(0 0 0.2u 0 0.201u {vdd})
 VMODE MODES 0 pwl(0 {vdd} 4.9u {vdd} 4.901u 0)
-Xh VSUP VDDX ENS MODES CLK vc_harness
+Xh VSUP VDDX ENS MODES CLK READY vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
 

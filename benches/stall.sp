@@ -1,5 +1,6 @@
 vitalclock stall: recovery from a forced stuck state, with EN held high and with EN taken low
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 * The stuck state: Q = 1, ramp A above VREFC and OUT high. Without the watchdog it holds for
@@ -13,7 +14,7 @@ VSUP VSUP 0 {vdd}
 VDDX VDDX 0 {vdd}
 VEN ENS 0 pwl(0 0 0.1u 0 0.101u {vdd} {toff} {vdd} {toff+1n} 0)
 VMODE MODES 0 {vdd}
-Xh VSUP VDDX ENS MODES CLK vc_harness
+Xh VSUP VDDX ENS MODES CLK READY vc_harness
 
 * FORCING
 VFRC FRC 0 pwl(0 0 0.1u 0 0.11u 1 {trel} 1 {trel+10n} 0)

@@ -1,5 +1,6 @@
 vitalclock startup: EN steps in both modes
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 * One PWL each for supply and EN, shaped per run by the parameters below.
@@ -7,7 +8,7 @@ vitalclock startup: EN steps in both modes
 VSUP VSUP 0 pwl(0 {supply0*vdd} {tramp} {vdd})
 VEN ENS 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+1n} {vdd} {tlow} {vdd} {tlow+1n} 0 {tlow+twidth} 0 {tlow+twidth+1n} {vdd})
 VMODE MODES 0 {mode*vdd}
-Xh VSUP VSUP ENS MODES CLK vc_harness
+Xh VSUP VSUP ENS MODES CLK READY vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode) v(VSUP)
 

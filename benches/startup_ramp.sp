@@ -1,5 +1,6 @@
 vitalclock startup_ramp: a supply ramp with EN high and a short EN-low pulse, in each mode
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 * SUPPLY RAMP OF 10 US WITH EN HIGH, EN LOW FOR 100 NS AT 5 US
@@ -7,7 +8,7 @@ vitalclock startup_ramp: a supply ramp with EN high and a short EN-low pulse, in
 VSUP VSUP 0 pwl(0 0 10u {vdd})
 VEN ENS 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 5.101u 0 5.102u {vdd})
 VMODE MODES 0 {mode*vdd}
-Xh VSUP VSUP ENS MODES CLK vc_harness
+Xh VSUP VSUP ENS MODES CLK READY vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode) v(VSUP) v(xh.xdut.xbias.ng) v(xh.xdut.vbp) v(xh.xdut.xbias.vr)
 + v(xh.xdut.biasok) v(xh.xdut.hold) v(xh.xdut.xtff.q) v(xh.xdut.eni)

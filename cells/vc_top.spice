@@ -1,9 +1,10 @@
-.subckt vc_top VDD VSS EN MODE CLK
+.subckt vc_top VDD VSS EN MODE CLK READY
 
 Xbias VDD VSS ENI VREF VREFC VBP VBPC VBT BIASOK vc_bias
 Xtiming VDD VSS VBP VBPC MODEI MODEIB RSTA RSTB RAMPA RAMPB vc_timing
 Xcomp VDD VSS HOLD VBT MODEI MODEIB VREFC RAMPA RAMPB SELA SELB OUT vc_comp
 Xtff VDD VSS EN MODE BIASOK OUT ENI HOLD SELA SELB RSTA RSTB MODEI MODEIB CLK vc_tff
+Xctrl VDD VSS CLK HOLD MODEI READY vc_ctrl
 
 * WIRE LOADS BETWEEN BLOCKS
 Cw_rampa RAMPA VSS 4f

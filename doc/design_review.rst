@@ -76,7 +76,9 @@ is run with ``signoff sim`` while designing.
        crossing.
      - serious
      - vc_ctrl is reset by hold, fed the re-timed MODEI, and counts 80 and 20 cycles.
-     - vc_ctrl and ``ctrl_tb`` come with the logic stage.
+     - ``ctrl_tb`` around the model (power-up with EN high, short MODE pulses, EN-low pulses,
+       both counts exactly), the reset test, and own row ``ready_count`` in ``modechg`` at every
+       corner.
    * - R9
      - ff, 1.3 V, 85 C with wcs passives, and ss with bcs passives, narrow the OTA's range and
        the mirror's headroom beyond the locked corners.
@@ -302,9 +304,12 @@ budget, and none changed a locked row.
    * - R34
      - vc_ctrl as kit cells in every whole-circuit bench would add about 400 transistors.
      - minor
-     - vc_ctrl joins one whole-circuit bench a corner through d_cosim, and its counts are shown in
-       Icarus.
-     - Comes with vc_ctrl, which is not built yet (``vc_ctrl`` in ``signoff/pending``).
+     - vc_ctrl runs through d_cosim, its RTL in Icarus behind a kit buffer on each pin, in
+       ``modechg`` only. Its bridges cost a run about 40 % more CPU time, so the other benches
+       take a pin view with the same input buffers and READY low. Its counts are shown in
+       Icarus, and its supply current comes from a bench of its own as kit cells.
+     - ``ctrl_tb``; own row ``ready_count`` (``modechg``, the count of 20 and the fall on a
+       change, every corner); ``ctrl_idd``.
    * - R35
      - The block benches with ``bias_ramp`` added up to 134 CPU minutes.
      - minor

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import (MeasurementError, crossings, duty_cycle, first_edge, frequency,
+from .waveform import (MeasurementError, crossings, duty_cycle, edge_count, first_edge,
+                       frequency,
                        mean_current, min_pulse, periods, read_wrdata, settling)
 
 # WINDOWS AFTER EACH EVENT
@@ -23,6 +24,8 @@ FINAL_PERIODS = 3               # mean of the last periods stands for the final 
 PULSE_WINDOW_BEFORE = 1e-6      # modechg: pulses counted from 1 us before the change or disable
 HI_REFERENCE_SPAN = 2e-6        # modechg, disable: performance-mode period over 2 us before the event
 MODE_CHANGES = 6                # modechg: five at unrelated phases, then one back up
+READY_RISE_EDGE = 20            # vc_ctrl: READY rises just after this edge from a change down
+READY_FALL_EDGE = 3             # and falls just after this one on a change up
 
 DRIFT_POINTS = ["1v10_-20c", "1v10_85c", "1v30_-20c", "1v30_85c"]
 
@@ -188,7 +191,22 @@ def modechg(folder):
         worst_settle = max(worst_settle, settling(
             t, clk, vdd / 2, start + SETTLE_CHECK_FROM, final=final, t_to=stop)[0])
 
-    report({"min_pulse_pct": 100 * shortest / hi_period, "settle_pct": worst_settle})
+    # READY: one count of 20 after the last change down, dropped by the change back up
+    modei = columns["v(xh.xdut.modei)"]
+    ready = columns["v(ready)"]
+    down = crossings(t, modei, vdd / 2, "fall")
+    up = crossings(t, modei, vdd / 2, "rise")
+    if len(down) == 0 or len(up) == 0 or up[-1] < down[-1]:
+        raise MeasurementError("modechg.dat: MODEI does not end with a change down and one up")
+    rise_edge = edge_count(t, clk, ready, vdd / 2, float(down[-1]), "rise")
+    fall_edge = edge_count(t, clk, ready, vdd / 2, float(up[-1]), "fall")
+    rises = crossings(t, ready, vdd / 2, "rise")
+    ready_ok = (rise_edge == READY_RISE_EDGE and fall_edge == READY_FALL_EDGE
+                and len(rises) == 1 and ready[-1] < 0.1 * vdd)
+
+    report({"min_pulse_pct": 100 * shortest / hi_period, "settle_pct": worst_settle,
+            "ready_rise_edge": rise_edge, "ready_fall_edge": fall_edge,
+            "ready_ok": int(ready_ok)})
 
 
 def disable(folder):

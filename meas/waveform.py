@@ -132,6 +132,22 @@ def duty_cycle(t, v, level, t_from=None, t_to=None, minimum=3):
     return 100 * np.mean(high) / np.mean(np.diff(rises))
 
 
+def edge_count(t, clock, signal, level, t_event, direction):
+    """The rising clock edge after t_event that the signal's next change follows.
+
+    Edges are numbered from t_event, the first rising edge after it being 1. The signal's first
+    crossing in the given direction after t_event must come after edge k and before edge k + 1,
+    and k is returned (0 if it comes before the first edge).
+    """
+    changes = _window(crossings(t, signal, level, direction), t_event, None)
+    if len(changes) == 0:
+        raise MeasurementError(f"no {direction} of the signal after {t_event:.6g} s")
+    edges = _window(crossings(t, clock, level, "rise"), t_event, None)
+    if len(edges) == 0 or edges[-1] < changes[0]:
+        raise MeasurementError("the clock stops before the signal changes")
+    return int(np.count_nonzero(edges < changes[0]))
+
+
 # SETTLING
 
 def settling(t, v, level, t0, final=None, last=5, band=2.0, t_to=None):

@@ -77,8 +77,11 @@ def test_main_without_run_folder_fails(monkeypatch):
         benches.main(["meas", "osc"])
 
 
-def edge_file(path, edges, t_end, en_steps, mode_steps):
-    """CLK toggling at the given edge times (first edge rising), EN and MODE as step lists."""
+def edge_file(path, edges, t_end, en_steps, mode_steps, extra=()):
+    """CLK toggling at the given edge times (first edge rising), EN and MODE as step lists.
+
+    extra holds (name, levels, times) for further step columns, such as READY and MODEI.
+    """
     def steps(levels, times):
         corners = [(0.0, levels[0])]
         for k, when in enumerate(times):
@@ -93,9 +96,11 @@ def edge_file(path, edges, t_end, en_steps, mode_steps):
     times = np.unique(np.round(np.concatenate([clk_wave[:, 0], clk_wave[:, 0] + 1e-9,
                                                np.arange(0, t_end, 20e-9), [t_end]]), 16))
     times = times[times <= t_end]
-    columns = [np.interp(times, w[:, 0], w[:, 1]) for w in (clk_wave, en_wave, mode_wave)]
-    rows = ["time v(CLK) v(xh.en) v(xh.mode)"]
-    rows += [f"{a:.12e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(times, *columns)]
+    waves = [clk_wave, en_wave, mode_wave] + [steps(levels, when) for _, levels, when in extra]
+    columns = [np.interp(times, w[:, 0], w[:, 1]) for w in waves]
+    rows = [" ".join(["time v(CLK) v(xh.en) v(xh.mode)"] + [name for name, _, _ in extra])]
+    rows += [" ".join(f"{value:.6e}" if k else f"{value:.12e}" for k, value in enumerate(row))
+             for row in zip(times, *columns)]
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -108,8 +113,9 @@ def clock_edges(start, stop, period, duty=0.5):
     return edges
 
 
-MODE_STEPS = [4e-6, 5.31e-6, 6.73e-6, 8.12e-6, 9.5e-6, 37e-6]
-MODECHG_END = 59e-6
+MODE_STEPS = [4e-6, 5.31e-6, 6.73e-6, 8.12e-6, 9.5e-6, 45e-6]
+MODECHG_END = 67e-6
+MODEI_DELAY = 20e-9
 
 
 def modechg_edges(short_at, short_high):
@@ -131,19 +137,52 @@ def modechg_edges(short_at, short_high):
     return [edge for edge in edges if edge < MODECHG_END - 10e-9]
 
 
+def ready_columns(edges, rise_edge=20, fall_edge=3):
+    """MODEI as MODE a little later, and READY rising and falling just after the given edges."""
+    modei_steps = [step + MODEI_DELAY for step in MODE_STEPS]
+    rises = np.array(edges[0::2])
+    rise = rises[rises > modei_steps[-2]][rise_edge - 1] + 2e-9
+    fall = rises[rises > modei_steps[-1]][fall_edge - 1] + 2e-9
+    return [("v(READY)", (0.0, VDD), [rise, fall]),
+            ("v(xh.xdut.modei)", (VDD, 0.0), modei_steps)]
+
+
+def run_modechg(tmp_path, capsys, edges, **ready):
+    edge_file(tmp_path / "modechg.dat", edges, MODECHG_END, [0.2e-6], ((VDD, 0.0), MODE_STEPS),
+              ready_columns(edges, **ready))
+    benches.modechg(tmp_path)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 @pytest.mark.parametrize("short_high", [True, False])
 def test_modechg_finds_a_short_pulse_of_either_level(tmp_path, capsys, short_high):
-    edge_file(tmp_path / "modechg.dat", modechg_edges(6.0e-6, short_high), MODECHG_END,
-              [0.2e-6], ((VDD, 0.0), MODE_STEPS))
-    benches.modechg(tmp_path)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["min_pulse_pct"]) == pytest.approx(100 * 70e-9 * F_HI, abs=0.5)
-    assert float(figures["settle_pct"]) < 0.1
+    figures = run_modechg(tmp_path, capsys, modechg_edges(6.0e-6, short_high))
+    assert figures["min_pulse_pct"] == pytest.approx(100 * 70e-9 * F_HI, abs=0.5)
+    assert figures["settle_pct"] < 0.1
+    assert figures["ready_ok"] == 1
+
+
+@pytest.mark.parametrize("rise_edge, fall_edge", [(21, 3), (19, 3), (20, 2), (20, 4)])
+def test_modechg_ready_one_edge_off(tmp_path, capsys, rise_edge, fall_edge):
+    figures = run_modechg(tmp_path, capsys, modechg_edges(6.0e-6, True), rise_edge=rise_edge,
+                          fall_edge=fall_edge)
+    assert figures["ready_rise_edge"] == rise_edge
+    assert figures["ready_fall_edge"] == fall_edge
+    assert figures["ready_ok"] == 0
+
+
+def test_modechg_without_ready_fails(tmp_path):
+    edges = modechg_edges(6.0e-6, True)
+    edge_file(tmp_path / "modechg.dat", edges, MODECHG_END, [0.2e-6], ((VDD, 0.0), MODE_STEPS))
+    with pytest.raises(KeyError):
+        benches.modechg(tmp_path)
 
 
 def test_modechg_wrong_count_of_mode_changes_fails(tmp_path):
-    edge_file(tmp_path / "modechg.dat", modechg_edges(6.0e-6, True), MODECHG_END,
-              [0.2e-6], ((VDD, 0.0), MODE_STEPS[:-1]))
+    edges = modechg_edges(6.0e-6, True)
+    edge_file(tmp_path / "modechg.dat", edges, MODECHG_END,
+              [0.2e-6], ((VDD, 0.0), MODE_STEPS[:-1]), ready_columns(edges))
     with pytest.raises(MeasurementError, match="mode changes"):
         benches.modechg(tmp_path)
 

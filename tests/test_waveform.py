@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.waveform import (MeasurementError, crossings, duty_cycle, first_edge, frequency,
+from meas.waveform import (MeasurementError, crossings, duty_cycle, edge_count, first_edge,
+                           frequency,
                            mean_current, min_pulse, periods, pulse_widths, read_wrdata, settling)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -145,3 +146,39 @@ def test_first_full_swing_edge():
     assert delay == pytest.approx(1.5e-6, abs=1e-10)
     with pytest.raises(MeasurementError, match="no full-swing"):
         first_edge(t, columns["v(clk)"], MID, 2.1e-6, (0.1 * VDD, 0.9 * VDD))
+
+
+# EDGE COUNTS
+
+def counted_clock(period=100e-9, first=10e-9, stop=3e-6, step=0.5e-9):
+    t = np.arange(0, stop, step)
+    phase = (t - first) % period
+    clock = np.where((t >= first) & (phase < period / 2), VDD, 0.0)
+    return t, clock
+
+
+def step_at(t, when, rising=True):
+    high = t >= when
+    return np.where(high if rising else ~high, VDD, 0.0)
+
+
+@pytest.mark.parametrize("when, edge", [(1915e-9, 20), (1905e-9, 19), (2015e-9, 21)])
+def test_edge_count_of_a_rise(when, edge):
+    t, clock = counted_clock()
+    assert edge_count(t, clock, step_at(t, when), MID, 5e-9, "rise") == edge
+
+
+def test_edge_count_of_a_fall_and_its_direction():
+    t, clock = counted_clock()
+    ready = step_at(t, 1200e-9) * (1 - step_at(t, 2215e-9) / VDD)
+    assert edge_count(t, clock, ready, MID, 1990e-9, "fall") == 3
+    assert edge_count(t, clock, ready, MID, 5e-9, "rise") == 12
+    with pytest.raises(MeasurementError, match="no rise"):
+        edge_count(t, clock, ready, MID, 1990e-9, "rise")
+
+
+def test_edge_count_clock_stopped():
+    t, clock = counted_clock()
+    clock[t > 1e-6] = 0.0
+    with pytest.raises(MeasurementError, match="clock stops"):
+        edge_count(t, clock, step_at(t, 1915e-9), MID, 5e-9, "rise")

@@ -1,12 +1,13 @@
 vitalclock settle60: EN steps in both modes, run to 60 us after EN
 .include cells/vc_top.spice
+.include cells/vc_ctrl_pins.spice
 .include benches/harness.spice
 
 .param mode=1
 VSUP VSUP 0 {vdd}
 VEN ENS 0 pwl(0 0 0.5u 0 0.501u {vdd})
 VMODE MODES 0 {mode*vdd}
-Xh VSUP VSUP ENS MODES CLK vc_harness
+Xh VSUP VSUP ENS MODES CLK READY vc_harness
 
 .save v(CLK) v(xh.en) v(xh.mode)
 
