@@ -4,7 +4,8 @@
 module vitalclock #(
   // BIAS
   parameter real VDD = 1.2,             // V
-  parameter real VREFC = 0.42,          // V, comparator reference
+  parameter real VREFC_HI = 0.4225,     // V, mean comparator reference while running
+  parameter real VREFC_LO = 0.4212,
   parameter real T_START = 900.0,       // ns, from ENI's rise to BIASOK
 
   // RAMPS
@@ -89,7 +90,7 @@ module vitalclock #(
   endfunction
 
   function automatic real v_trip(input bit b, input bit hi);
-    return VREFC + (b ? (hi ? VTH_B_HI : VTH_B_LO) : (hi ? VTH_A_HI : VTH_A_LO));
+    return (hi ? VREFC_HI : VREFC_LO) + (b ? (hi ? VTH_B_HI : VTH_B_LO) : (hi ? VTH_A_HI : VTH_A_LO));
   endfunction
 
   function automatic real t_delay(input bit b, input bit hi);
