@@ -76,8 +76,10 @@ XCP clock clock_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 Cw_clock clock 0 2f
 
 * FORCED RAMPS
-* The forcing source follows VREFC, from 45 mV below it to 15 mV above at 100 mV/us.
-Voffset offset 0 PWL(0 -0.045 {tfa} -0.045 {tfa+tsweep} 0.015 {tfb-1n} 0.015 {tfb} -0.045
+* The forcing source follows VREFC, from 65 mV below it to 15 mV above at 133 mV/us. The trip
+* points lie between -30 mV (fast_hot) and +1 mV (slow_cold), and OUT falls after the forcing
+* starts only if the ramp is well below its trip point.
+Voffset offset 0 PWL(0 -0.065 {tfa} -0.065 {tfa+tsweep} 0.015 {tfb-1n} 0.015 {tfb} -0.065
 + {tfb+tsweep} 0.015)
 Bforce force 0 V = v(VREFC) + v(offset)
 Sfa RAMPA force fa_s 0 sw_force

@@ -90,7 +90,9 @@ module vitalclock #(
   endfunction
 
   function automatic real v_trip(input bit b, input bit hi);
-    return (hi ? VREFC_HI : VREFC_LO) + (b ? (hi ? VTH_B_HI : VTH_B_LO) : (hi ? VTH_A_HI : VTH_A_LO));
+    real threshold;
+    threshold = b ? (hi ? VTH_B_HI : VTH_B_LO) : (hi ? VTH_A_HI : VTH_A_LO);
+    return (hi ? VREFC_HI : VREFC_LO) + threshold;
   endfunction
 
   function automatic real t_delay(input bit b, input bit hi);
