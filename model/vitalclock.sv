@@ -2,46 +2,48 @@
 `timescale 1ns/1ps
 
 module vitalclock #(
+  // The defaults are the block figures of the model bench at tt.
+
   // BIAS
   parameter real VDD = 1.2,             // V
-  parameter real VREFC_HI = 0.4225,     // V, mean comparator reference while running
-  parameter real VREFC_LO = 0.4212,
-  parameter real T_START = 900.0,       // ns, from ENI's rise to BIASOK
+  parameter real VREFC_HI = 0.42111,    // V, mean comparator reference while running
+  parameter real VREFC_LO = 0.42107,
+  parameter real T_START = 928.7,       // ns, from ENI's rise to BIASOK
 
   // RAMPS
-  parameter real ICHG_A_HI = 3.10,      // uA, charging current
-  parameter real ICHG_B_HI = 3.10,
-  parameter real ICHG_A_LO = 0.730,
-  parameter real ICHG_B_LO = 0.730,
-  parameter real CEFF_A_HI = 1.118,     // pF, from release to the trip
-  parameter real CEFF_B_HI = 1.118,
-  parameter real CEFF_A_LO = 1.083,
-  parameter real CEFF_B_LO = 1.083,
-  parameter real V0_A_HI = 0.0013,      // V, start voltage at the release
-  parameter real V0_B_HI = 0.0013,
-  parameter real V0_A_LO = -0.0006,
-  parameter real V0_B_LO = -0.0006,
+  parameter real ICHG_A_HI = 2.9029,    // uA, charging current
+  parameter real ICHG_B_HI = 2.9068,
+  parameter real ICHG_A_LO = 0.7251,
+  parameter real ICHG_B_LO = 0.7256,
+  parameter real CEFF_A_HI = 1.0814,    // pF, from release to the trip
+  parameter real CEFF_B_HI = 1.0781,
+  parameter real CEFF_A_LO = 1.0773,
+  parameter real CEFF_B_LO = 1.0753,
+  parameter real V0_A_HI = 0.00177,     // V, start voltage at the release
+  parameter real V0_B_HI = -0.00204,
+  parameter real V0_A_LO = -0.00057,
+  parameter real V0_B_LO = -0.00278,
 
   // COMPARATOR
-  parameter real VTH_A_HI = -0.011,     // V, trip point above VREFC
-  parameter real VTH_B_HI = -0.011,
-  parameter real VTH_A_LO = -0.004,
-  parameter real VTH_B_LO = -0.004,
-  parameter real TD_A_HI = 7.0,         // ns, from the trip point to OUT's rise
-  parameter real TD_B_HI = 7.0,
-  parameter real TD_A_LO = 16.0,
-  parameter real TD_B_LO = 16.0,
-  parameter real TFALL_A_HI = 3.0,      // ns, from the hand-over to pair A to OUT's fall
-  parameter real TFALL_B_HI = 3.0,
-  parameter real TFALL_A_LO = 6.0,
-  parameter real TFALL_B_LO = 6.0,
+  parameter real VTH_A_HI = -0.01393,   // V, trip point above VREFC
+  parameter real VTH_B_HI = -0.01395,
+  parameter real VTH_A_LO = -0.00472,
+  parameter real VTH_B_LO = -0.00477,
+  parameter real TD_A_HI = 12.596,      // ns, from the trip point to OUT's rise
+  parameter real TD_B_HI = 12.440,
+  parameter real TD_A_LO = 29.100,
+  parameter real TD_B_LO = 28.602,
+  parameter real TFALL_A_HI = 6.4463,   // ns, from the hand-over to pair A to OUT's fall
+  parameter real TFALL_B_HI = 7.8567,
+  parameter real TFALL_A_LO = 7.8025,
+  parameter real TFALL_B_LO = 10.132,
 
   // FLIP-FLOP
-  parameter real TREL_A_HI = 0.6,       // ns, from OUT's rise to the release of ramp A
-  parameter real TREL_B_HI = 0.6,
-  parameter real TREL_A_LO = 0.7,
-  parameter real TREL_B_LO = 0.7,
-  parameter real T_MODEI = 0.3,         // ns, from OUT's fall to MODEI
+  parameter real TREL_A_HI = 1.5231,    // ns, from OUT's rise to the release of ramp A
+  parameter real TREL_B_HI = 1.5535,
+  parameter real TREL_A_LO = 1.4417,
+  parameter real TREL_B_LO = 1.4854,
+  parameter real T_MODEI = 2.5150,      // ns, from OUT's fall to MODEI
 
   // PROBES
   parameter real T_PROBE = 1.0          // ns, update step of ramp_a and ramp_b, 0 for events only
