@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget clean
+.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget model-wander model-modes clean
 
 all: test
 
@@ -60,6 +60,19 @@ longruns: python-packages layout
 
 settle60: python-packages layout
 	signoff sim benches/long/long.toml settle60 --corner tt,slow_cold,fast_hot
+
+# MODEL RECORDS
+# The block benches alone feed the model at each corner, at 1.2 V and 27 C and at the four
+# supply and temperature extremes.
+MODEL_CORNERS := tt,slow_cold,fast_hot
+
+model-wander: python-packages layout
+	signoff sim benches/long/model.toml model_blocks --corner $(MODEL_CORNERS) --at vdd=1.2 --at temp=27 -j 2 --out build/model-wander/nominal
+	signoff sim benches/long/model.toml model_blocks --corner $(MODEL_CORNERS) --at vdd=1.1,1.3 --at temp=-20,85 -j 2 --out build/model-wander/extremes
+	$(PYTHON) -m model wander build/model-wander/nominal build/model-wander/extremes
+
+model-modes:
+	$(PYTHON) -m model modes build/model-modes
 
 clean:
 	rm -rf build
