@@ -213,12 +213,17 @@ def modes(folder):
     if found["unsettled"] > 0:
         raise icarus.ModelError(f"{found['unsettled']:.0f} events did not settle before the next")
     if found["mode_changes"] < MIN_MODE_CHANGES:
-        raise icarus.ModelError(f"{found['mode_changes']:.0f} mode changes, need {MIN_MODE_CHANGES}")
+        raise icarus.ModelError(f"{found['mode_changes']:.0f} mode changes, "
+                                f"need {MIN_MODE_CHANGES}")
 
 
 def wander(folders):
-    """Table of the model's frequency at the supply and temperature extremes of each corner."""
-    runs = []
+    """Table of the model's frequency at the supply and temperature extremes of each corner.
+
+    Each model_blocks run is named CORNER_temp_T_vdd_V by signoff, and every corner needs one
+    run at 1.2 V and 27 C as its reference.
+    """
+    corners = {}
     for folder in folders:
         for log in sorted(Path(folder).glob("spec/model_blocks/*/command.log")):
             found = spice.figures(log.read_text())
@@ -227,21 +232,29 @@ def wander(folders):
             temp = re.search(r"^\.temp (\S+)", header, re.MULTILINE)
             if not (vdd and temp) or "f_model_hi_mhz" not in found or "f_model_lo_mhz" not in found:
                 raise MeasurementError(f"{log}: no result")
-            runs.append({"point": log.parent.name, "vdd": float(vdd.group(1)),
-                         "temp": float(temp.group(1)), "hi": found["f_model_hi_mhz"],
-                         "lo": found["f_model_lo_mhz"]})
-    corners = {}
-    for run in runs:
-        corners.setdefault(run["point"].split("@")[0].split("_v")[0], []).append(run)
-    for name, points in corners.items():
+            corners.setdefault(log.parent.name.split("_temp_")[0], []).append(
+                {"vdd": float(vdd.group(1)), "temp": float(temp.group(1)),
+                 "hi": found["f_model_hi_mhz"], "lo": found["f_model_lo_mhz"]})
+    if not corners:
+        raise MeasurementError("no model_blocks runs")
+
+    print(".. list-table::\n   :header-rows: 1\n")
+    for heading in ("Corner", "Supply (V)", "Temperature (C)", "Performance (MHz)", "Change (%)",
+                    "Voice-detect (MHz)", "Change (%)"):
+        print(f"   {'*' if heading == 'Corner' else ' '} - {heading}")
+    order = sorted(corners, key=lambda name: (name != "tt", name != "slow_cold", name))
+    for name in order:
+        points = corners[name]
         nominal = [p for p in points if p["vdd"] == 1.2 and p["temp"] == 27]
         if len(nominal) != 1:
             raise MeasurementError(f"{name}: no single run at 1.2 V and 27 C")
         reference = nominal[0]
         for point in sorted(points, key=lambda p: (p["vdd"], p["temp"])):
-            print(f"{name} {point['vdd']:.2f} V {point['temp']:+.0f} C  "
-                  f"hi {point['hi']:.5f} MHz {100 * (point['hi'] / reference['hi'] - 1):+.3f} %  "
-                  f"lo {point['lo']:.5f} MHz {100 * (point['lo'] / reference['lo'] - 1):+.3f} %")
+            cells = (name, f"{point['vdd']:.1f}", f"{point['temp']:.0f}", f"{point['hi']:.5f}",
+                     f"{100 * (point['hi'] / reference['hi'] - 1):+.2f}", f"{point['lo']:.6f}",
+                     f"{100 * (point['lo'] / reference['lo'] - 1):+.2f}")
+            for k, cell in enumerate(cells):
+                print(f"   {'*' if k == 0 else ' '} - {cell}")
 
 
 def main(argv):

@@ -54,7 +54,8 @@ def edge_time(t, v, vdd, direction, near):
     start = start[start <= near]
     if len(start) == 0:
         raise MeasurementError(f"no {direction} edge at {near:.6g} s")
-    stop = first_after(crossings(t, v, second, direction), start[-1], what=f"end of the {direction}")
+    stop = first_after(crossings(t, v, second, direction), start[-1],
+                       what=f"end of the {direction}")
     return (stop - start[-1]) / (EDGE_LEVELS[1] - EDGE_LEVELS[0])
 
 
@@ -155,7 +156,7 @@ def ramp_figures(t, columns, vdd, t_from, t_to, vth, source, minimum=2):
 
 
 def toggle_delays(t, columns, vdd, source):
-    """Delays of vc_tff from the flip-flop bench: OUT's rise to each release, OUT's fall to MODEI."""
+    """Delays of vc_tff, from OUT's rise to each release and from OUT's fall to MODEI."""
     out = column(columns, "v(out)", source)
     rises = crossings(t, out, vdd / 2, "rise")
     falls = crossings(t, out, vdd / 2, "fall")
@@ -169,7 +170,8 @@ def toggle_delays(t, columns, vdd, source):
     modei = crossings(t, column(columns, "v(modei)", source), vdd / 2, "both")
     early = modei[(modei > rises[0]) & (modei < falls[2])]
     if len(early):
-        raise MeasurementError(f"{source}: MODEI moves at {early[0]:.6g} s, before OUT's third fall")
+        raise MeasurementError(f"{source}: MODEI moves at {early[0]:.6g} s, "
+                               "before OUT's third fall")
     change = first_after(modei, falls[2], what="MODEI change after the third pulse")
     return {"trel_a": release_a - rises[0], "trel_b": release_b - rises[1],
             "t_modei": change - falls[2]}

@@ -49,7 +49,9 @@ def compose(deck, folder, header, netlist, params=None, name=None):
         raise SimulationError(f"{deck.name}: no .param {', '.join(params)}")
 
     heading = [lines[0], f".include {header}", f".include {netlist}"]
-    if not re.search(r"^\.subckt\s+sg13g2_", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
+    # the kit's standard cells, unless the netlist brings them
+    kit_cells = re.compile(r"^\.subckt\s+sg13g2_", re.IGNORECASE | re.MULTILINE)
+    if not kit_cells.search(Path(netlist).read_text()):
         heading.append(f".include {STDCELLS}")
 
     target = Path(folder) / (name or deck.name)

@@ -116,7 +116,8 @@ def test_second_trip(ramp_run):
 
 def test_garbled_file(tmp_path, ramp_run):
     t, columns, _, _ = ramp_run
-    cases.write(tmp_path / "garbled.dat", t[:50], {name: value[:50] for name, value in columns.items()})
+    short = {name: value[:50] for name, value in columns.items()}
+    cases.write(tmp_path / "garbled.dat", t[:50], short)
     text = (tmp_path / "garbled.dat").read_text().splitlines()
     text[20] = text[20].replace("e-", "x-", 1)
     (tmp_path / "garbled.dat").write_text("\n".join(text) + "\n")
