@@ -3,12 +3,11 @@ vitalclock model ramp bench: both ramps and pairs in a loop closed by an ideal t
 * Each mode gets a run of its own, timed as the whole-circuit bench model_osc.sp so that the
 * bias and the kickback on VREFC are in the same state. BIASOK ends hold, and OUT then clocks
 * an ideal toggle until tforce, so every ramp is released right after the other's trip. From
-* tforce each pair in turn takes its ramp, forced slowly through VREFC for the comparator's
-* threshold. The drivers of SELA, SELB, RSTA, RSTB and CLK and the load on OUT copy those of
-* vc_tff, and the wire loads are those of vc_top.
+* tforce each pair in turn takes its ramp, forced through VREFC at a fifth of the voice-detect
+* slope for the comparator's threshold. The drivers of SELA, SELB, RSTA, RSTB and CLK and the
+* load on OUT copy those of vc_tff, and the wire loads are those of vc_top.
 .param mhi=1 tforce=4.5u tsweep=0.6u
 .param tfa={tforce+50n} tfb={tfa+tsweep+50n} tend={tfb+tsweep+50n}
-.csparam vddc={vdd}
 
 * SUPPLY
 Vsup vsup 0 {vdd}
