@@ -229,7 +229,10 @@ defaults, which the bench overrides), while other simulations shared the machine
 
 The CPU and wall times are those of ``signoff sim`` as a whole, which includes the extraction of
 the two layouts. At tt the ramp bench took 151 s of CPU, the flip-flop bench 22 s, the whole
-circuit 142 s and the model well under a second, so a run costs about 5.3 CPU-minutes there.
+circuit 142 s and the model well under a second, so a run costs about 5.3 CPU-minutes there. A
+repeat at tt on commit 71ce8db, on a busier machine, gave the same figures in 359 s of CPU and
+201 s of wall time.
+
 The model runs slightly slow in both modes at every corner. At tt its period is 0.09 ns longer
 than the transistors' in performance mode and 0.12 ns longer in voice-detect mode.
 ``model_tff.sp`` gives TREL 0.017 to 0.026 ns longer than the whole circuit's (1.500 and
