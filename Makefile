@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
-.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget clean
+.PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget \
+	freq-temp clean
 
 all: test
 
@@ -41,6 +42,14 @@ signoff: python-packages layout
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# DATASHEET CURVES
+# Away from 1.2 V and 27 C the sweep misses rows that hold at the typical corner only, so signoff
+# exits 1 and its status is ignored. meas.curves fails on any point without both frequencies.
+freq-temp: python-packages layout
+	-signoff sim signoff/vitalclock.toml osc --corner tt --at temp=-20,0,27,55,85 --at vdd=1.1,1.2,1.3 \
+		-j 2 --out build/freqtemp
+	$(PYTHON) -m meas.curves freq-temp build/freqtemp doc/freq_temp.png
 
 # OUTSIDE CI
 CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot
