@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 
 .PHONY: all sim test pytest python-packages signoff layout layout-plots longruns settle60 crossings mismatch300 mismatch-budget \
-	freq-temp clean
+	freq-temp startup-plot modechg-plot mismatch-plot clean
 
 all: test
 
@@ -50,6 +50,20 @@ freq-temp: python-packages layout
 	-signoff sim signoff/vitalclock.toml osc --corner tt --at temp=-20,0,27,55,85 --at vdd=1.1,1.2,1.3 \
 		-j 2 --out build/freqtemp
 	$(PYTHON) -m meas.curves freq-temp build/freqtemp doc/freq_temp.png
+
+startup-plot: python-packages layout
+	signoff sim signoff/vitalclock.toml startup --corner tt -j 2 --out build/curves/startup
+	$(PYTHON) -m meas.curves startup build/curves/startup doc/startup.png
+
+modechg-plot: python-packages layout
+	signoff sim signoff/vitalclock.toml modechg --corner tt -j 2 --out build/curves/modechg
+	$(PYTHON) -m meas.curves modechg build/curves/modechg doc/modechg.png
+
+# from the run of mismatch300 unless told otherwise
+MISMATCH_RUN ?= build/mismatch/all300
+
+mismatch-plot: python-packages
+	$(PYTHON) -m meas.curves mismatch $(MISMATCH_RUN) doc/mismatch.png
 
 # OUTSIDE CI
 CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot

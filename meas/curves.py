@@ -1,0 +1,244 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .mismatch import FIGURE, sample_figures, summary
+from .waveform import MeasurementError, crossings, read_wrdata
+
+LIMITS = Path("signoff/vitalclock.limits.toml")
+STARTUP_BEFORE, STARTUP_AFTER = 0.5e-6, 5e-6
+MODECHG_BEFORE, MODECHG_AFTER = 2e-6, 5e-6
+MODES = (("hi", "performance mode"), ("lo", "voice-detect mode"))
+
+
+# RUN FOLDERS
+
+def bench_runs(folder, bench):
+    runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+    if not runs:
+        raise MeasurementError(f"{folder}: no run of bench {bench}")
+    return runs
+
+
+def conditions(run):
+    """Supply and temperature of one run, from its deck and from ngspice's log."""
+    deck = (run / "run.sp").read_text() if (run / "run.sp").is_file() else ""
+    supplies = re.findall(r"(?im)^\.param vdd=(\S+)", deck)
+    log = (run / "run.log").read_text() if (run / "run.log").is_file() else ""
+    temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
+    if not supplies or len(temperatures) != 1:
+        raise MeasurementError(f"{run}: no single supply and temperature in run.sp and run.log")
+    return float(supplies[-1]), float(temperatures.pop())
+
+
+def figures(run):
+    path = run / "post.log"
+    if not path.is_file():
+        raise MeasurementError(f"{run}: no post.log")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: unreadable figure {line.strip()!r}")
+    return found
+
+
+def netlists(folder):
+    """'vc_comp and vc_timing extracted' or 'schematics', from the netlists that signoff wrote."""
+    extracted = sorted(path.stem for path in (Path(folder) / "netlists").glob("*.spice")
+                       if "extracted" in path.read_text().split("\n", 1)[0])
+    if not extracted:
+        return "schematics"
+    return " and ".join(extracted) + " extracted"
+
+
+def single_file(folder, bench, name):
+    runs = [run for run in bench_runs(folder, bench) if (run / name).is_file()]
+    if len(runs) != 1:
+        raise MeasurementError(f"{folder}: {len(runs)} runs of bench {bench} hold {name}, expected 1")
+    t, columns = read_wrdata(runs[0] / name)
+    return runs[0], t, {key.lower(): value for key, value in columns.items()}
+
+
+def finish(figure, image):
+    figure.tight_layout()
+    Path(image).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(image)
+
+
+def style(axis):
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+
+
+# FREQUENCY AGAINST TEMPERATURE
+
+def sweep(folder):
+    """{(vdd, temp): (f_hi_mhz, f_lo_mhz)} over a full grid of supply and temperature."""
+    points = {}
+    for run in bench_runs(folder, "osc"):
+        point = conditions(run)
+        found = figures(run)
+        if "f_hi_mhz" not in found or "f_lo_mhz" not in found:
+            raise MeasurementError(f"{run}: post.log lacks f_hi_mhz or f_lo_mhz")
+        if point in points:
+            raise MeasurementError(f"{run}: {point[0]:g} V, {point[1]:g} C is run twice")
+        points[point] = (found["f_hi_mhz"], found["f_lo_mhz"])
+    supplies = {vdd for vdd, _ in points}
+    temperatures = {temp for _, temp in points}
+    if len(points) != len(supplies) * len(temperatures):
+        raise MeasurementError(f"{folder}: {len(points)} points do not fill a grid of "
+                               f"{len(supplies)} supplies and {len(temperatures)} temperatures")
+    return points
+
+
+def drift_limits(limits=LIMITS):
+    """Typical supply and temperature, and the drift limit of each mode, from the limits file."""
+    text = tomllib.loads(Path(limits).read_text())
+    typical = next(corner for corner in text["corner"] if corner["name"] == "tt")
+    rows = {row["name"]: row for row in text["spec"]}
+    return (typical["vdd"], typical["temp"]), (rows["drift_hi"]["max"], rows["drift_lo"]["max"])
+
+
+def deviations(points, reference):
+    if reference not in points:
+        raise MeasurementError(f"the sweep has no point at {reference[0]:g} V, {reference[1]:g} C")
+    return {point: tuple(100 * (value / base - 1) for value, base in zip(values, points[reference]))
+            for point, values in points.items()}
+
+
+def freq_temp(folder, image):
+    points = sweep(folder)
+    reference, bands = drift_limits()
+    change = deviations(points, reference)
+    supplies = sorted({vdd for vdd, _ in points})
+    temperatures = sorted({temp for _, temp in points})
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for k, (axis, (_, title), band) in enumerate(zip(axes, MODES, bands)):
+        base = points[reference][k]
+        axis.axhspan(base * (1 - band / 100), base * (1 + band / 100), color="0.9",
+                     label=f"+-{band:g} % of {reference[0]:g} V, {reference[1]:g} C")
+        for vdd in supplies:
+            axis.plot(temperatures, [points[(vdd, temp)][k] for temp in temperatures], marker="o",
+                      markersize=3, linewidth=1, label=f"{vdd:g} V")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("temperature (C)", fontsize=8)
+        axis.set_ylabel("frequency (MHz)", fontsize=8)
+        style(axis)
+    axes[1].legend(fontsize=7, loc="lower left")
+    figure.suptitle(f"osc bench at tt, {netlists(folder)}", fontsize=9)
+    finish(figure, image)
+
+    print("vdd_v temp_c f_hi_mhz f_lo_mhz hi_pct lo_pct")
+    for point in sorted(points):
+        print(f"{point[0]:g} {point[1]:g} {points[point][0]:.5f} {points[point][1]:.5f} "
+              f"{change[point][0]:+.2f} {change[point][1]:+.2f}")
+
+
+# START-UP AND MODE CHANGE
+
+def two_by_two():
+    return plt.subplots(2, 2, figsize=(8, 4), dpi=100, sharex="col",
+                        gridspec_kw={"height_ratios": [1, 2]})
+
+
+def startup(folder, image):
+    figure, axes = two_by_two()
+    for column, (mode, title) in enumerate(MODES):
+        run, t, columns = single_file(folder, "startup", f"startup_{mode}.dat")
+        en = columns["v(xh.en)"]
+        vdd = float(en.max())
+        en_rise = crossings(t, en, vdd / 2, "rise")
+        if len(en_rise) == 0:
+            raise MeasurementError(f"{run}: EN never rises")
+        start = float(en_rise[0])
+        shown = (t >= start - STARTUP_BEFORE) & (t <= start + STARTUP_AFTER)
+        time = (t[shown] - start) * 1e6
+        axes[0, column].plot(time, en[shown], linewidth=1, color="C1")
+        axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
+        axes[0, column].set_title(f"{title}, {vdd:g} V, {conditions(run)[1]:g} C", fontsize=9)
+        axes[1, column].set_xlabel("time after EN rises (us)", fontsize=8)
+    axes[0, 0].set_ylabel("EN (V)", fontsize=8)
+    axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
+    for axis in axes.flat:
+        style(axis)
+    figure.suptitle(f"startup bench at tt, {netlists(folder)}", fontsize=9)
+    finish(figure, image)
+
+
+def modechg(folder, image):
+    run, t, columns = single_file(folder, "modechg", "modechg.dat")
+    mode = columns["v(xh.mode)"]
+    vdd = float(columns["v(xh.en)"].max())
+    falls = crossings(t, mode, vdd / 2, "fall")
+    rises = crossings(t, mode, vdd / 2, "rise")
+    if len(falls) == 0 or len(rises) == 0:
+        raise MeasurementError(f"{run}: MODE does not change both ways")
+
+    # the last change each way is followed longest before the next one
+    changes = [(float(falls[-1]), "MODE falls"), (float(rises[-1]), "MODE rises")]
+    figure, axes = two_by_two()
+    for column, (change, title) in enumerate(changes):
+        shown = (t >= change - MODECHG_BEFORE) & (t <= change + MODECHG_AFTER)
+        time = (t[shown] - change) * 1e6
+        axes[0, column].plot(time, mode[shown], linewidth=1, color="C1")
+        axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
+        axes[0, column].set_title(f"{title} at {change * 1e6:.2f} us, {vdd:g} V, "
+                                  f"{conditions(run)[1]:g} C", fontsize=9)
+        axes[1, column].set_xlabel("time after the change (us)", fontsize=8)
+    axes[0, 0].set_ylabel("MODE (V)", fontsize=8)
+    axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
+    for axis in axes.flat:
+        style(axis)
+    figure.suptitle(f"modechg bench at tt, {netlists(folder)}", fontsize=9)
+    finish(figure, image)
+
+
+# MISMATCH
+
+def mismatch(folder, image):
+    samples = sample_figures(folder)
+    result = summary(samples)
+    points = {conditions(run) for run in bench_runs(folder, "osc_mc")}
+    if len(points) != 1:
+        raise MeasurementError(f"{folder}: the samples ran at {len(points)} conditions")
+    vdd, temp = points.pop()
+    f = np.array([sample["f_mhz"] for sample in samples])
+
+    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
+    axis.hist(f, bins=max(8, int(np.sqrt(len(f)))), color="C0", alpha=0.8)
+    axis.axvline(result["f_mean_mhz"], color="k", linewidth=1)
+    axis.set_xlabel("frequency, performance mode (MHz)", fontsize=8)
+    axis.set_ylabel("samples", fontsize=8)
+    style(axis)
+    axis.set_title(f"osc_mc bench, {len(f)} mismatch samples at {vdd:g} V, {temp:g} C, "
+                   f"{netlists(folder)}\nmean {result['f_mean_mhz']:.4f} MHz, sigma/mean "
+                   f"{result['fsigma_pct']:.3f} % ({result['fsigma_low_pct']:.3f} to "
+                   f"{result['fsigma_high_pct']:.3f} % at 95 % confidence)", fontsize=8)
+    finish(figure, image)
+
+
+PLOTS = {"freq-temp": freq_temp, "startup": startup, "modechg": modechg, "mismatch": mismatch}
+
+
+def main(argv):
+    if len(argv) != 4 or argv[1] not in PLOTS:
+        raise SystemExit(f"usage: python3 -m meas.curves {{{','.join(PLOTS)}}} RUN_FOLDER IMAGE")
+    try:
+        PLOTS[argv[1]](Path(argv[2]), argv[3])
+    except MeasurementError as error:
+        raise SystemExit(f"meas.curves {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
