@@ -45,7 +45,8 @@ signoff: python-packages layout
 
 # DATASHEET CURVES
 # Away from 1.2 V and 27 C the sweep misses rows that hold at the typical corner only, so signoff
-# exits 1 and its status is ignored. meas.curves fails on any point without both frequencies.
+# exits 1 and its status is ignored. meas.curves marks a point without both frequencies on the plot
+# and then fails.
 freq-temp: python-packages layout
 	-signoff sim signoff/vitalclock.toml osc --corner tt --at temp=-20,0,27,55,85 --at vdd=1.1,1.2,1.3 \
 		-j 2 --out build/freqtemp

@@ -37,6 +37,10 @@ def conditions(run):
     return float(supplies[-1]), float(temperatures.pop())
 
 
+def where(run):
+    return "{:g} V, {:g} C".format(*conditions(run))
+
+
 def figures(run):
     path = run / "post.log"
     if not path.is_file():
@@ -69,8 +73,8 @@ def single_file(folder, bench, name):
     return runs[0], t, {key.lower(): value for key, value in columns.items()}
 
 
-def finish(figure, image):
-    figure.tight_layout()
+def finish(figure, image, bottom=0.0):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     Path(image).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(image)
 
@@ -83,22 +87,33 @@ def style(axis):
 # FREQUENCY AGAINST TEMPERATURE
 
 def sweep(folder):
-    """{(vdd, temp): (f_hi_mhz, f_lo_mhz)} over a full grid of supply and temperature."""
-    points = {}
+    """{(vdd, temp): (f_hi_mhz, f_lo_mhz)} over a full grid of supply and temperature, and
+    {(vdd, temp): reason} for the points whose run gave no frequencies."""
+    points, missing = {}, {}
     for run in bench_runs(folder, "osc"):
         point = conditions(run)
-        found = figures(run)
-        if "f_hi_mhz" not in found or "f_lo_mhz" not in found:
-            raise MeasurementError(f"{run}: post.log lacks f_hi_mhz or f_lo_mhz")
-        if point in points:
+        if point in points or point in missing:
             raise MeasurementError(f"{run}: {point[0]:g} V, {point[1]:g} C is run twice")
-        points[point] = (found["f_hi_mhz"], found["f_lo_mhz"])
-    supplies = {vdd for vdd, _ in points}
-    temperatures = {temp for _, temp in points}
-    if len(points) != len(supplies) * len(temperatures):
-        raise MeasurementError(f"{folder}: {len(points)} points do not fill a grid of "
-                               f"{len(supplies)} supplies and {len(temperatures)} temperatures")
-    return points
+        found = figures(run) if (run / "post.log").is_file() else {}
+        if "f_hi_mhz" in found and "f_lo_mhz" in found:
+            points[point] = (found["f_hi_mhz"], found["f_lo_mhz"])
+        else:
+            missing[point] = stop_reason(run)
+    supplies = {vdd for vdd, _ in [*points, *missing]}
+    temperatures = {temp for _, temp in [*points, *missing]}
+    if len(points) + len(missing) != len(supplies) * len(temperatures):
+        raise MeasurementError(f"{folder}: {len(points) + len(missing)} points do not fill a grid "
+                               f"of {len(supplies)} supplies and {len(temperatures)} temperatures")
+    return points, missing
+
+
+def stop_reason(run):
+    log = (run / "run.log").read_text()
+    stop = re.search(r"Timestep too small; time = (\S+),", log)
+    if stop:
+        return f"ngspice stopped at {float(stop.group(1)) * 1e6:.2f} us, timestep too small"
+    error = re.search(r"(?m)^Error.*$", log)
+    return error.group(0) if error else "no f_hi_mhz and f_lo_mhz in post.log"
 
 
 def drift_limits(limits=LIMITS):
@@ -117,32 +132,41 @@ def deviations(points, reference):
 
 
 def freq_temp(folder, image):
-    points = sweep(folder)
+    points, missing = sweep(folder)
     reference, bands = drift_limits()
     change = deviations(points, reference)
-    supplies = sorted({vdd for vdd, _ in points})
-    temperatures = sorted({temp for _, temp in points})
+    supplies = sorted({vdd for vdd, _ in [*points, *missing]})
+    temperatures = sorted({temp for _, temp in [*points, *missing]})
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for k, (axis, (_, title), band) in enumerate(zip(axes, MODES, bands)):
         base = points[reference][k]
         axis.axhspan(base * (1 - band / 100), base * (1 + band / 100), color="0.9",
                      label=f"+-{band:g} % of {reference[0]:g} V, {reference[1]:g} C")
+        axis.set_ylim(base * (1 - 1.3 * band / 100), base * (1 + 1.3 * band / 100))
         for vdd in supplies:
-            axis.plot(temperatures, [points[(vdd, temp)][k] for temp in temperatures], marker="o",
-                      markersize=3, linewidth=1, label=f"{vdd:g} V")
+            values = [points.get((vdd, temp), (np.nan, np.nan))[k] for temp in temperatures]
+            axis.plot(temperatures, values, marker="o", markersize=3, linewidth=1, label=f"{vdd:g} V")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("temperature (C)", fontsize=8)
         axis.set_ylabel("frequency (MHz)", fontsize=8)
         style(axis)
     axes[1].legend(fontsize=7, loc="lower left")
     figure.suptitle(f"osc bench at tt, {netlists(folder)}", fontsize=9)
-    finish(figure, image)
+    gaps = "; ".join(f"{vdd:g} V, {temp:g} C: {reason}"
+                     for (vdd, temp), reason in sorted(missing.items()))
+    if gaps:
+        figure.text(0.5, 0.02, f"no result at {gaps}", ha="center", fontsize=7)
+    finish(figure, image, bottom=0.06 if gaps else 0.0)
 
     print("vdd_v temp_c f_hi_mhz f_lo_mhz hi_pct lo_pct")
     for point in sorted(points):
         print(f"{point[0]:g} {point[1]:g} {points[point][0]:.5f} {points[point][1]:.5f} "
               f"{change[point][0]:+.2f} {change[point][1]:+.2f}")
+
+    # The plot is still drawn, with the gap marked, so that the stop can be seen.
+    if gaps:
+        raise MeasurementError(f"no result at {gaps}")
 
 
 # START-UP AND MODE CHANGE
@@ -166,7 +190,7 @@ def startup(folder, image):
         time = (t[shown] - start) * 1e6
         axes[0, column].plot(time, en[shown], linewidth=1, color="C1")
         axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
-        axes[0, column].set_title(f"{title}, {vdd:g} V, {conditions(run)[1]:g} C", fontsize=9)
+        axes[0, column].set_title(f"{title}, {where(run)}", fontsize=9)
         axes[1, column].set_xlabel("time after EN rises (us)", fontsize=8)
     axes[0, 0].set_ylabel("EN (V)", fontsize=8)
     axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
@@ -182,19 +206,22 @@ def modechg(folder, image):
     vdd = float(columns["v(xh.en)"].max())
     falls = crossings(t, mode, vdd / 2, "fall")
     rises = crossings(t, mode, vdd / 2, "rise")
+    changes = np.sort(np.concatenate([falls, rises]))
     if len(falls) == 0 or len(rises) == 0:
         raise MeasurementError(f"{run}: MODE does not change both ways")
 
-    # the last change each way is followed longest before the next one
-    changes = [(float(falls[-1]), "MODE falls"), (float(rises[-1]), "MODE rises")]
+    # The first fall follows steady performance mode from EN, the last rise steady voice-detect
+    # mode. Each window ends before the next change.
+    shown_changes = [(float(falls[0]), "MODE falls"), (float(rises[-1]), "MODE rises")]
     figure, axes = two_by_two()
-    for column, (change, title) in enumerate(changes):
-        shown = (t >= change - MODECHG_BEFORE) & (t <= change + MODECHG_AFTER)
+    for column, (change, title) in enumerate(shown_changes):
+        later = changes[changes > change]
+        stop = min(change + MODECHG_AFTER, later[0] - 0.1e-6 if len(later) else t[-1])
+        shown = (t >= change - MODECHG_BEFORE) & (t <= stop)
         time = (t[shown] - change) * 1e6
         axes[0, column].plot(time, mode[shown], linewidth=1, color="C1")
         axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
-        axes[0, column].set_title(f"{title} at {change * 1e6:.2f} us, {vdd:g} V, "
-                                  f"{conditions(run)[1]:g} C", fontsize=9)
+        axes[0, column].set_title(f"{title} at {change * 1e6:.2f} us, {where(run)}", fontsize=9)
         axes[1, column].set_xlabel("time after the change (us)", fontsize=8)
     axes[0, 0].set_ylabel("MODE (V)", fontsize=8)
     axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
