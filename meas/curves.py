@@ -58,17 +58,21 @@ def figures(run):
 
 def netlists(folder):
     """'vc_comp and vc_timing extracted' or 'schematics', from the netlists that signoff wrote."""
-    extracted = sorted(path.stem for path in (Path(folder) / "netlists").glob("*.spice")
-                       if "extracted" in path.read_text().split("\n", 1)[0])
-    if not extracted:
-        return "schematics"
-    return " and ".join(extracted) + " extracted"
+    files = list((Path(folder) / "netlists").glob("*.spice"))
+    if not files:
+        raise MeasurementError(f"{folder}: no netlists")
+    extracted = sorted(path.stem for path in files if "extracted" in path.read_text().split("\n", 1)[0])
+    return " and ".join(extracted) + " extracted" if extracted else "schematics"
 
 
 def single_file(folder, bench, name):
     runs = [run for run in bench_runs(folder, bench) if (run / name).is_file()]
     if len(runs) != 1:
         raise MeasurementError(f"{folder}: {len(runs)} runs of bench {bench} hold {name}, expected 1")
+
+    # signoff runs the post script only after a clean ngspice run
+    if not (runs[0] / "post.log").is_file():
+        raise MeasurementError(f"{runs[0]}: no post.log, so the run did not end cleanly")
     t, columns = read_wrdata(runs[0] / name)
     return runs[0], t, {key.lower(): value for key, value in columns.items()}
 
