@@ -36,15 +36,17 @@ Frequency against supply and temperature
 
 ``make freq-temp`` runs the ``osc`` bench at tt over -20, 0, 27, 55 and 85 C and 1.1, 1.2 and
 1.3 V (``signoff sim signoff/vitalclock.toml osc --corner tt --at temp=-20,0,27,55,85 --at
-vdd=1.1,1.2,1.3 -j 2 --out build/freqtemp``). The plot shows both modes with the specification's
-band of 3 % around the 1.2 V, 27 C value. The 15 runs took 23.2 minutes of wall time on two cores
-and 42 CPU minutes (2,299 s user and 234 s system), while other simulations shared the machine.
+vdd=1.1,1.2,1.3 -j 2 --out build/freqtemp``). The plot shows both modes, each with the
+specification's drift limit of 3 % as a band around its 1.2 V, 27 C value. The 15 runs took 23.2
+minutes of wall time on two cores and 42 CPU minutes (2,299 s user and 234 s system), while other
+simulations shared the machine.
 
 The run at 1.2 V and 55 C stopped in ngspice with "timestep too small" at 7.71 us, in voice-detect
 mode, and gave no frequency. It is left as a gap in the plot, and ``meas.curves`` exits non-zero
-until the point is run. The same deck with a maximum step of 0.5 ns in place of 1 ns, run by hand
-with ngspice, reached the end and gave 3.00583 MHz and 0.76557 MHz, which lie on the curves. The other 14 points are within 1.6 % of the 1.2 V, 27 C value in both
-modes. Deviations are from 3.02297 MHz and 0.76929 MHz.
+until the point is run. The same deck with a maximum step of 0.5 ns in place of 1 ns, run directly
+in ngspice, reached the end and gave 3.00583 MHz and 0.76557 MHz, which lie on the curves. The
+other 14 points are within 1.6 % of the 1.2 V, 27 C value in both modes. Deviations in the table
+are from 3.02297 MHz and 0.76929 MHz.
 
 .. list-table::
    :header-rows: 1
