@@ -239,15 +239,18 @@ def modechg(folder, image):
 
 def mismatch(folder, image):
     samples = sample_figures(folder)
+    runs = bench_runs(folder, "osc_mc")
+    if len(samples) != len(runs):
+        raise MeasurementError(f"{folder}: {len(runs) - len(samples)} of {len(runs)} runs gave no figures")
     result = summary(samples)
-    points = {conditions(run) for run in bench_runs(folder, "osc_mc")}
+    points = {conditions(run) for run in runs}
     if len(points) != 1:
         raise MeasurementError(f"{folder}: the samples ran at {len(points)} conditions")
     vdd, temp = points.pop()
     f = np.array([sample["f_mhz"] for sample in samples])
 
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
-    axis.hist(f, bins=max(8, int(np.sqrt(len(f)))), color="C0", alpha=0.8)
+    axis.hist(f, bins=max(8, int(np.sqrt(len(f)))), color="C0", edgecolor="white")
     axis.axvline(result["f_mean_mhz"], color="k", linewidth=1)
     axis.set_xlabel("frequency, performance mode (MHz)", fontsize=8)
     axis.set_ylabel("samples", fontsize=8)
