@@ -3,7 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN := build/signoff/vitalclock.sim.osc/spec/osc/tt
 CTRL_VVP := build/ctrl/vc_ctrl.vvp
 
-.PHONY: all sim test pytest python-packages signoff layout layout-plots ctrl longruns settle60 crossings mismatch300 mismatch-budget model-wander model-modes clean
+.PHONY: all sim test pytest python-packages signoff layout layout-plots ctrl longruns settle60 crossings mismatch300 mismatch-budget \
+	model-wander model-modes freq-temp startup-plot modechg-plot mismatch-plot clean
 
 all: test
 
@@ -56,6 +57,29 @@ signoff: python-packages layout $(CTRL_VVP)
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# DATASHEET CURVES
+# Away from 1.2 V and 27 C the sweep misses rows that hold at the typical corner only, so signoff
+# exits 1 and its status is ignored. meas.curves marks a point without both frequencies on the plot
+# and then fails.
+freq-temp: python-packages layout
+	-signoff sim signoff/vitalclock.toml osc --corner tt --at temp=-20,0,27,55,85 --at vdd=1.1,1.2,1.3 \
+		-j 2 --out build/freqtemp
+	$(PYTHON) -m meas.curves freq-temp build/freqtemp doc/freq_temp.png
+
+startup-plot: python-packages layout
+	signoff sim signoff/vitalclock.toml startup --corner tt -j 2 --out build/curves/startup
+	$(PYTHON) -m meas.curves startup build/curves/startup doc/startup.png
+
+modechg-plot: python-packages layout $(CTRL_VVP)
+	signoff sim signoff/vitalclock.toml modechg --corner tt -j 2 --out build/curves/modechg
+	$(PYTHON) -m meas.curves modechg build/curves/modechg doc/modechg.png
+
+# from the run of mismatch300 unless told otherwise
+MISMATCH_RUN ?= build/mismatch/all300
+
+mismatch-plot: python-packages
+	$(PYTHON) -m meas.curves mismatch $(MISMATCH_RUN) doc/mismatch.png
 
 # OUTSIDE CI
 CROSSINGS := ss_1v3_cold,ff_1v1_hot,ss_bcs_1v1_cold,ss_bcs_1v3_cold,ff_wcs_1v1_hot,ff_wcs_1v3_hot
