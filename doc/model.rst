@@ -420,6 +420,51 @@ moves. The settling after EN is the start time (0.93 us) and the first half peri
 figures cover the logic of hold and of the MODE register only. The circuit's analog settling
 after EN and after a mode change is not in the model, and ``modechg`` and ``startup`` hold it.
 
+The planted fault mirror_unit
+-----------------------------
+
+The fault ``mirror_unit`` (``tests/faults/mirror_unit.patch``) drops the last performance-mode
+unit from both mirror outputs of vc_timing, in the schematic and in the layout script. We ran the
+``model`` bench at tt on a copy of commit 04c3be9 with the patch applied and the layouts redrawn
+(``signoff sim signoff/vitalclock.toml model --corner tt -j 2``, 287 s of CPU), beside the same
+bench on the unpatched commit. The model follows the circuit, and its error stays as small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - Without the fault
+     - With the fault
+     - Change
+   * - ICHG_A_HI, ICHG_B_HI (uA)
+     - 2.9029, 2.9068
+     - 2.5418, 2.5447
+     - -12.4 %
+   * - ICHG_A_LO (uA)
+     - 0.72512
+     - 0.72564
+     - +0.07 %
+   * - Performance mode, model (MHz)
+     - 3.0219
+     - 2.6710
+     - -11.6 %
+   * - Performance mode, transistors (MHz)
+     - 3.0227
+     - 2.6716
+     - -11.6 %
+   * - Voice-detect mode, model (MHz)
+     - 0.76860
+     - 0.77015
+     - +0.20 %
+   * - err_hi_pct, err_lo_pct
+     - 0.026, 0.009
+     - 0.023, 0.009
+     -
+
+The performance-mode current falls by one unit in eight, and the frequency by a little less,
+because the comparator's delay does not scale. ``freq_hi_typ`` (3.072 MHz within 5 %) fails, as
+the fault entry requires.
+
 What the model leaves out
 -------------------------
 
