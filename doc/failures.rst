@@ -321,3 +321,30 @@ Benches and sign-off time
   runs of ``startup`` and ``disable`` at fast_hot, the 1.2 V, 27 C and 1.3 V, -20 C points of
   ``drift``, ``settle60`` at
   fast_hot) keep their step, since each was cured that way before this change.
+
+Model and control logic
+-----------------------
+
+- **The model's first ramp bench ran fast.** It released hold 1.5 us after EN and measured 0.9 us
+  of periods, and gave half periods of 141 to 160 ns at tt against 164 ns in the whole circuit,
+  because the reference current starts about 30 % high and trims down over about 3 us, and
+  VREFC's mean still moves with the comparator's kickback. Fix: the ramp bench keeps time with
+  the whole-circuit run, and both take their figures over the same window from 3 us after EN
+  (``doc/model.rst``).
+- **The model bench failed at fast_hot.** The threshold measurement forced each pair's ramp from
+  about 4 mV below its trip point there, and OUT never fell before the sweep. Fix: the sweep
+  starts 65 mV below VREFC (commit f614dd9).
+- **vc_ctrl in every whole-circuit bench cost 40 % more CPU time.** The d_cosim bridges add time
+  points at every CLK edge: a 5 us ``osc`` run at tt took 16,330 time points and 312 s of CPU with
+  the logic, against 10,873 and 220 s without it, run side by side, and bridge delays of 1 ps in
+  place of 10 and 100 ps changed nothing. Fix: only ``modechg`` runs the logic, as the plan has
+  it, and the other benches take a pin view with the same input buffers and READY low.
+- **``modechg`` was too short for READY's count in voice-detect mode.** 20 cycles after the last
+  change down at 9.5 us end at about 41 us at slow_cold, past the change back up at 37 us. Fix:
+  that change moved to 45 us and the run to 67 us, so the change back up is still followed for
+  22 us.
+- **``osc`` stopped at 1.2 V and 55 C at tt.** In ``make freq-temp`` on commit 07971eb the run
+  stopped with "timestep too small" at 7.71 us, in voice-detect mode, at the 1 ns maximum step.
+  The same deck at 0.5 ns, run directly in ngspice, reached its end with 3.00583 and 0.76557 MHz,
+  on the curves. That point is not a sign-off corner, so ``osc`` keeps 1 ns, and the point stays
+  a gap in ``doc/freq_temp.png``.
