@@ -337,8 +337,8 @@ Model and control logic
 - **vc_ctrl in every whole-circuit bench cost 40 % more CPU time.** The d_cosim bridges add time
   points at every CLK edge: a 5 us ``osc`` run at tt took 16,330 time points and 312 s of CPU with
   the logic, against 10,873 and 220 s without it, run side by side. Bridge delays of 1 ps in
-  place of 10 and 100 ps left the count of time points unchanged. Fix: only ``modechg`` runs the logic, as the plan has
-  it, and the other benches take a pin view with the same input buffers and READY low.
+  place of 10 and 100 ps left the count of time points unchanged. Fix: only ``modechg`` runs the
+  logic, as the plan has it, and the other benches take a pin view with the same input buffers and READY low.
 - **``modechg`` was too short for READY's count in voice-detect mode.** 20 cycles after the last
   change down at 9.5 us end at about 41 us at slow_cold, past the change back up at 37 us. Fix:
   that change moved to 45 us and the run to 67 us, so the change back up is still followed for
