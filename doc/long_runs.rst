@@ -224,9 +224,12 @@ Mismatch
 
 ``make mismatch300`` runs ``osc_mc`` at tt with 300 samples (fixed seeds, the sign-off's 30 among
 them) and prints the frequency sigma with its 95 % interval, and the duty cycle's spread
-(``python3 -m meas.mismatch``). It ran once to its end on commit bd2104d, with vc_comp and
+(``python3 -m meas.mismatch``). It ran to its end on commit bd2104d, with vc_comp and
 vc_timing extracted, beside other simulations at a higher priority (1.2 to 3.8 minutes of wall
-time a sample).
+time a sample). It ran again on commit 0f74aaf, whose cells and bench are the same, on three
+cores at the lowest priority beside other simulations (2 hours 33 minutes of wall time, 404 CPU
+minutes), and gave every figure below to the last digit. ``doc/mismatch.png`` is drawn from that
+run.
 
 .. list-table:: ``osc_mc`` at tt, performance mode, 300 samples (extracted core)
    :header-rows: 1

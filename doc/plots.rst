@@ -26,8 +26,13 @@ the extracted blocks from the netlists that signoff wrote, and prints them in th
      - ``python3 -m meas.curves modechg build/curves/modechg doc/modechg.png``
      - ``make modechg-plot`` on commit 62d618a
      - vc_comp and vc_timing extracted
+   * - ``doc/mismatch.png``
+     - ``python3 -m meas.curves mismatch build/mismatch/all300 doc/mismatch.png``
+     - ``make mismatch300`` on commit 0f74aaf
+     - vc_comp and vc_timing extracted
 
-Cells, benches and configuration are the same on both commits. The layout views
+Cells, benches and configuration are the same on commits 07971eb and 62d618a. Commit 0f74aaf has
+the same cells and the same ``osc_mc`` bench. The layout views
 ``doc/vc_comp_layout.png`` and ``doc/vc_timing_layout.png`` are drawn by ``make layout-plots`` and
 involve no simulation.
 
