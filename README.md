@@ -28,8 +28,11 @@ oscillator in hold while no current flows or the supply is too low to run the co
     │           │           ▲ RSTA/B, MODEI         2nd stage       │
     │           ▼           │                          ▲ SELA/B     ▼
     └──────────────────── vc_tff: toggle flip-flop, mode register, hold, watchdog ──► CLK
-    EN, MODE ───────────►
+    EN, MODE ───────────►       │ HOLD, MODEI
+                                └──────► vc_ctrl (logic) ──► READY
 ```
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Pins
 
@@ -39,8 +42,7 @@ oscillator in hold while no current flows or the supply is too low to run the co
 | EN | input | high runs the oscillator; low stops it at the next fall of CLK and draws standby current only |
 | MODE | input | 1 for 3.072 MHz, 0 for 768 kHz; taken at the next half period |
 | CLK | output | the clock, 50 % duty, low in standby |
-
-READY comes with the control logic, which is not built yet.
+| READY | output | high once CLK has run 80 cycles (performance) or 20 cycles (voice-detect) since the last start or mode change; low in standby |
 
 ## Results
 
@@ -121,25 +123,36 @@ make mismatch300      # osc_mc with 300 mismatch samples, sigma with its 95 % in
 make mismatch-budget  # each block's share of the frequency sigma, 30 samples a block
 make longruns         # the 100 us and 1 ms supply ramps at slow_cold
 make settle60         # start-up to 60 us after EN in both modes at the three corners
+make ctrl             # vc_ctrl's Icarus benches and the stock OpenROAD flow, outside signoff
+make model-wander     # the model's frequency over supply and temperature at the three corners
+make model-modes      # 10,000 mode changes and enables at random phases in the model
+make freq-temp        # osc at tt over 1.1 to 1.3 V and -20 to 85 C, doc/freq_temp.png
+make startup-plot     # doc/startup.png from startup at tt
+make modechg-plot     # doc/modechg.png from modechg at tt
+make mismatch-plot    # doc/mismatch.png from the run of make mismatch300
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45,
-KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with
+XSPICE and its Icarus co-simulation), KLayout, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 `signoff/pending`, which is where vitalclock stands now. Every target that runs Python first
 installs the packages that meas/ and the tests use (numpy, scipy, pytest, matplotlib) with pip,
-so `make sim` and `make test` run on a fresh machine that has signoff, ngspice, KLayout and the
-kit. `.ci/run` installs make and runs `make test`. The targets below `make test` are too long for
+so `make sim` and `make test` run on a fresh machine that has these tools and the kit.
+`.ci/run` installs make, checks that the tools are there and runs `make test`. The targets below `make test` are too long for
 CI, and `doc/long_runs.rst` keeps their results.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a block (vc_bias, vc_timing, vc_comp, vc_tff) and the wiring vc_top |
+| cells/ | one subcircuit a block (vc_bias, vc_timing, vc_comp, vc_tff), the wiring vc_top, and vc_ctrl's two views for the benches (d_cosim, pins) |
 | layout/ | the KLayout scripts that draw vc_comp and vc_timing, and the plot script |
 | benches/ | ngspice decks, one a bench of a configuration in `signoff/`; `benches/long/` holds runs too long for CI |
 | meas/ | measurement of period, duty cycle, settling, current and mismatch spread from ngspice output |
+| model/ | the real-number SystemVerilog model and the script that feeds it block figures |
+| rtl/ | vc_ctrl, its self-checking bench around the model and its reset test |
+| flow/ | the stock OpenROAD flow's configuration for vc_ctrl and the script that runs and times it |
 | tests/ | pytest tests of meas/ on synthetic waveforms in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the locked limits, the configurations (the whole circuit, and vc_comp and vc_timing as drawn) and `pending` |
 | doc/ | design review, failures, headroom, simulation settings, bench times, long runs, plots |
