@@ -118,7 +118,33 @@ bench, which simulates its synthesised netlist as kit cells.
 Mismatch
 ~~~~~~~~
 
-.. include:: datasheet_mismatch.rst
+The sign-off holds the frequency sigma over 30 samples. The figures below come from 300 samples
+of the same bench (``osc_mc``, performance mode, tt, fixed seeds), run with ``make mismatch300``
+on commit 0f74aaf, whose cells are those of this release (``doc/long_runs.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Frequency over the samples
+     - 2.9539
+     - 3.0232
+     - 3.0850
+     - MHz
+   * - Frequency sigma/mean, with its 95 % interval
+     - 0.748
+     - 0.808
+     - 0.879
+     - %
+   * - Duty cycle, mean ± 3 sigma
+     - 49.39
+     - 49.88
+     - 50.36
+     - %
 
 Operation
 ---------
