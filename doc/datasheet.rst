@@ -120,7 +120,9 @@ Mismatch
 
 The sign-off holds the frequency sigma over 30 samples. The figures below come from 300 samples
 of the same bench (``osc_mc``, performance mode, tt, fixed seeds), run with ``make mismatch300``
-on commit 0f74aaf, whose cells are those of this release (``doc/long_runs.rst``).
+on commit 0f74aaf, whose analog cells are those of this release (``doc/long_runs.rst``). The
+benches have since gained vc_ctrl's input buffers, which moved the ``osc`` frequency at tt by
+less than 0.01 %.
 
 .. list-table::
    :header-rows: 1
