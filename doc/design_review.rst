@@ -27,16 +27,18 @@ is run with ``signoff sim`` while designing.
      - serious
      - The comparator has its own reference VREFC behind a series rhigh and a MIM decap, bypassed
        in hold, and its block bench takes VREFC from vc_bias.
-     - ``osc`` prints the VREFC ripple (``vrefc_pp_mv``). The model's agreement comes with the
-       model stage.
+     - ``osc`` prints the VREFC ripple (``vrefc_pp_mv``). The ``model`` bench takes VREFC per
+       mode from vc_bias in its ramp bench, and ``model_hi`` and ``model_lo`` hold at every
+       corner.
    * - R2
      - Any corner. The ramp node carries 20 to 40 fF besides the MIM and starts below ground, so a
        model built on the MIM value runs fast.
      - serious
      - The model takes C_eff, the start voltage and the charging current from a loaded ramp
        bench, and R is centred on C_eff.
-     - ``comp`` prints ``ichg_hi_ua``, ``ichg_lo_ua`` and ``v0_mv``. The model stage brings
-       ``model_hi`` and ``model_lo``.
+     - ``comp`` prints ``ichg_hi_ua``, ``ichg_lo_ua`` and ``v0_mv``. The ``model`` bench measures
+       C_eff, V0 and the current per ramp and mode on loaded ramps, and ``model_hi`` and
+       ``model_lo`` hold at every corner.
    * - R3
      - ss, 1.1 V, 85 C. Every current is a copy of 0.35·VDD/R, so the comparator delay grows with
        T/VDD while R·C/m does not, and drift reaches 3 %.
