@@ -10,8 +10,8 @@ its present mode to be used.
 - 3.072 MHz and 768 kHz, selected by MODE, taken at the next half period
 - within 5 % of target at typical, and within 3 % of each corner's own 1.2 V, 27 C frequency over
   1.1 to 1.3 V and -20 to 85 C
-- at most 25 uA in performance mode and 9 uA in voice-detect mode at typical, and about 11 nA
-  in standby
+- 24.6 uA in performance mode and 8.8 uA in voice-detect mode at typical without the logic,
+  which adds up to 1 uA (see Supply current), and about 11 nA in standby
 - first full-swing CLK edge within about 2 us of EN, and no shortened pulse on a mode change or a
   disable
 - READY 80 CLK cycles after a start or a change to performance mode, 20 cycles in voice-detect
@@ -110,10 +110,23 @@ Supply current
 ~~~~~~~~~~~~~~
 
 The supply-current rows come from the ``osc`` bench, in which vc_ctrl is a pin view: its kit
-input buffers are there, its logic is not. vc_ctrl's own current comes from the ``ctrl_idd``
-bench, which simulates its synthesised netlist as kit cells.
+input buffers are there, its logic is not. vc_ctrl's synthesised netlist, simulated as kit cells
+at tt outside the sign-off, draws the current below on top of those rows, so the IP with its
+logic misses the specification's 25 uA and 9 uA at tt. This is listed in ``signoff/pending``
+(``ctrl_current``) and is not yet mended.
 
-.. include:: datasheet_current.rst
+.. list-table::
+   :header-rows: 1
+
+   * - vc_ctrl at tt
+     - Performance, 3.072 MHz (uA)
+     - Voice-detect, 768 kHz (uA)
+   * - While counting
+     - 1.02
+     - 0.26
+   * - After READY
+     - 0.71
+     - 0.18
 
 Mismatch
 ~~~~~~~~

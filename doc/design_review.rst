@@ -309,9 +309,10 @@ budget, and none changed a locked row.
      - vc_ctrl runs through d_cosim, its RTL in Icarus behind a kit buffer on each pin, in
        ``modechg`` only. Its bridges cost a run about 40 % more CPU time, so the other benches
        take a pin view with the same input buffers and READY low. Its counts are shown in
-       Icarus, and its supply current comes from a bench of its own as kit cells.
+       Icarus. Its supply current is therefore in no transistor bench of the sign-off, and
+       stands in ``signoff/pending`` (``ctrl_current``).
      - ``ctrl_tb``; own row ``ready_count`` (``modechg``, the count of 20 and the fall on a
-       change, every corner); ``ctrl_idd``.
+       change, every corner).
    * - R35
      - The block benches with ``bias_ramp`` added up to 134 CPU minutes.
      - minor

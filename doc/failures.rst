@@ -348,3 +348,11 @@ Model and control logic
   The same deck at 0.5 ns, run directly in ngspice, reached its end with 3.00583 and 0.76557 MHz,
   on the curves. That point is not a sign-off corner, so ``osc`` keeps 1 ns, and the point stays
   a gap in ``doc/freq_temp.png``.
+- **vc_ctrl would take the IP over its supply-current limits.** Its synthesised netlist has 14
+  flip-flops on CLK, and as kit cells at tt it drew 1.02 uA while counting and 0.71 uA after
+  READY at 3.072 MHz (0.26 and 0.18 uA at 768 kHz), against the 0.38 uA and 0.24 uA that 25 uA and
+  9 uA leave above ``osc``'s 24.62 and 8.77 uA. About 70 nA a flip-flop comes from its clock pin
+  alone. The plan's current budget has no line for the logic, and ``osc`` runs it as a pin view.
+  Fix: not landed. Gating the clock of every register but the MODEI synchroniser once it has
+  nothing to do is being designed, and ``ctrl_current`` stays in ``signoff/pending`` until a
+  bench of vc_ctrl's current as kit cells holds it.
