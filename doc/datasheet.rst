@@ -111,8 +111,9 @@ Supply current
 
 The supply-current rows come from the ``osc`` bench, in which vc_ctrl is a pin view: its kit
 input buffers are there, its logic is not. vc_ctrl's synthesised netlist, simulated as kit cells
-at tt outside the sign-off, draws the current below on top of those rows, so the IP with its
-logic misses the specification's 25 uA and 9 uA at tt. This is listed in ``signoff/pending``
+at tt outside the sign-off, draws the current below on top of those rows. With its logic the IP
+misses the specification's 25 uA in performance mode, and its 9 uA in voice-detect mode while
+vc_ctrl counts. This is listed in ``signoff/pending``
 (``ctrl_current``) and is not yet mended.
 
 .. list-table::

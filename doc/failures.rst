@@ -353,6 +353,6 @@ Model and control logic
   READY at 3.072 MHz (0.26 and 0.18 uA at 768 kHz), against the 0.38 uA and 0.24 uA that 25 uA and
   9 uA leave above ``osc``'s 24.62 and 8.77 uA. About 70 nA a flip-flop comes from its clock pin
   alone. The plan's current budget has no line for the logic, and ``osc`` runs it as a pin view.
-  Fix: not landed. Gating the clock of every register but the MODEI synchroniser once it has
-  nothing to do is being designed, and ``ctrl_current`` stays in ``signoff/pending`` until a
-  bench of vc_ctrl's current as kit cells holds it.
+  Fix: not landed. The way out is to stop the clock of every register but the MODEI synchroniser
+  once it has nothing to do. ``ctrl_current`` stays in ``signoff/pending`` until a bench of
+  vc_ctrl's current as kit cells shows it held.
