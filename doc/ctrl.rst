@@ -283,3 +283,22 @@ The kit's Verilog cell models (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/ve
 Icarus with warnings only, for the ``ifnone`` edge paths of some specify blocks. ``flow/run.py``
 runs both benches on the routed netlist (``6_final.v``) with these models, which have zero delays,
 and exits with an error if either fails.
+
+In the transistor benches
+-------------------------
+
+vc_top holds vc_ctrl beside the analog blocks, and each whole-circuit deck includes one of its two
+views from ``cells/``.
+
+- ``vc_ctrl.spice`` runs the RTL in Icarus through ngspice's d_cosim. A kit buffer on each input
+  feeds a bridge that samples at half the supply, and a kit buffer drives READY. ``make`` compiles
+  ``build/ctrl/vc_ctrl.vvp`` before the sign-off. ``modechg`` uses this view at every corner, and
+  its own row ``ready_count`` checks that READY rises just after the 20th rising CLK edge after
+  MODEI's last fall and falls just after the 3rd after MODEI's rise.
+- ``vc_ctrl_pins.spice`` has the same input buffers and a kit buffer holding READY low. Every
+  other bench uses it, because the bridges cost a run about 40 % more CPU time
+  (``doc/failures.rst``).
+
+vc_ctrl's own supply current is therefore in no sign-off bench. Simulated as kit cells outside
+the sign-off, the synthesised netlist draws about 1 uA at 3.072 MHz, which takes the IP over the
+specification's 25 uA (``ctrl_current`` in ``signoff/pending``, and the datasheet).
