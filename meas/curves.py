@@ -180,6 +180,24 @@ def two_by_two():
                         gridspec_kw={"height_ratios": [1, 2]})
 
 
+def panel(axes, column, t, shown, origin, stimulus, clk, title, xlabel):
+    """One column of a two-by-two figure: the stimulus above CLK, in us from origin."""
+    time = (t[shown] - origin) * 1e6
+    axes[0, column].plot(time, stimulus[shown], linewidth=1, color="C1")
+    axes[1, column].plot(time, clk[shown], linewidth=1, color="C0")
+    axes[0, column].set_title(title, fontsize=9)
+    axes[1, column].set_xlabel(xlabel, fontsize=8)
+
+
+def close_two_by_two(figure, axes, stimulus, title, image):
+    axes[0, 0].set_ylabel(f"{stimulus} (V)", fontsize=8)
+    axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
+    for axis in axes.flat:
+        style(axis)
+    figure.suptitle(title, fontsize=9)
+    finish(figure, image)
+
+
 def startup(folder, image):
     figure, axes = two_by_two()
     for column, (mode, title) in enumerate(MODES):
@@ -191,17 +209,9 @@ def startup(folder, image):
             raise MeasurementError(f"{run}: EN never rises")
         start = float(en_rise[0])
         shown = (t >= start - STARTUP_BEFORE) & (t <= start + STARTUP_AFTER)
-        time = (t[shown] - start) * 1e6
-        axes[0, column].plot(time, en[shown], linewidth=1, color="C1")
-        axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
-        axes[0, column].set_title(f"{title}, {where(run)}", fontsize=9)
-        axes[1, column].set_xlabel("time after EN rises (us)", fontsize=8)
-    axes[0, 0].set_ylabel("EN (V)", fontsize=8)
-    axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
-    for axis in axes.flat:
-        style(axis)
-    figure.suptitle(f"startup bench at tt, {netlists(folder)}", fontsize=9)
-    finish(figure, image)
+        panel(axes, column, t, shown, start, en, columns["v(clk)"], f"{title}, {where(run)}",
+              "time after EN rises (us)")
+    close_two_by_two(figure, axes, "EN", f"startup bench at tt, {netlists(folder)}", image)
 
 
 def modechg(folder, image):
@@ -222,17 +232,9 @@ def modechg(folder, image):
         later = changes[changes > change]
         stop = min(change + MODECHG_AFTER, later[0] - 0.1e-6 if len(later) else t[-1])
         shown = (t >= change - MODECHG_BEFORE) & (t <= stop)
-        time = (t[shown] - change) * 1e6
-        axes[0, column].plot(time, mode[shown], linewidth=1, color="C1")
-        axes[1, column].plot(time, columns["v(clk)"][shown], linewidth=1, color="C0")
-        axes[0, column].set_title(f"{title} at {change * 1e6:.2f} us, {where(run)}", fontsize=9)
-        axes[1, column].set_xlabel("time after the change (us)", fontsize=8)
-    axes[0, 0].set_ylabel("MODE (V)", fontsize=8)
-    axes[1, 0].set_ylabel("CLK (V)", fontsize=8)
-    for axis in axes.flat:
-        style(axis)
-    figure.suptitle(f"modechg bench at tt, {netlists(folder)}", fontsize=9)
-    finish(figure, image)
+        panel(axes, column, t, shown, change, mode, columns["v(clk)"],
+              f"{title} at {change * 1e6:.2f} us, {where(run)}", "time after the change (us)")
+    close_two_by_two(figure, axes, "MODE", f"modechg bench at tt, {netlists(folder)}", image)
 
 
 # MISMATCH
