@@ -1,15 +1,15 @@
 Bench times
 ===========
 
-The times below come from one whole run of ``.ci/run`` in a fresh clone of commit bd2104d, with
+The times below come from one whole run of ``.ci/run`` in a fresh clone of commit a4abb12, with
 an empty HOME, CI=true and a copy of shared/ beside it, on 8 cores (AMD EPYC). ``.ci/run`` took
-25.6 minutes of wall time (1,538 s) and 9,810 s of user CPU (163.5 minutes), against the plan's
-budget of 90 minutes and 560 CPU minutes, and the specification's aim of 30 minutes. Every
-ngspice run is one thread. Its CPU time was read from ``/proc`` every 5 s while it ran, and its
-wall time is the span from the time its deck was written to the last write of its log. Each
-whole-circuit run uses vc_comp and vc_timing extracted from their layout. One other simulation
-shared the machine, the 1 ms supply ramp at the lowest priority on one thread; the other long runs
-were stopped for the time of the run.
+58.7 minutes of wall time (3,524 s) and 19,700 s of user CPU (328 minutes), against the plan's budget of 90 minutes and 560 CPU minutes, and the specification's
+aim of 30 minutes. Every ngspice run is one thread. Its CPU time was read from ``/proc`` every
+5 s while it ran. Each whole-circuit run uses vc_comp and vc_timing extracted from their layout.
+Other simulations shared the machine on two to three cores for the whole run, so each CPU time
+here is about 1.6 times what the same run took on commit bd2104d with the machine to itself
+(``drift`` 16.9 against 9.8 minutes a run, ``osc`` 2.8 against 1.8), and the wall time is longer
+than a run on a quiet machine would take.
 
 .. list-table::
    :header-rows: 1
@@ -26,98 +26,119 @@ were stopped for the time of the run.
      - 3
      - 64 (5 points of 12.8)
      - 63
-     - 9.83
-     - 10.92
-     - 29.5
+     - 16.87
+     - 19.22
+     - 50.6
      - 98
    * - modechg
      - 3
-     - 59, at 1 ns at every corner
+     - 67, at 1 ns, vc_ctrl through d_cosim
      - 59
-     - 8.90
-     - 9.79
-     - 26.7
+     - 25.07
+     - 28.66
+     - 75.2
      - 85
    * - osc_mc
      - 30
      - 4.5
      - 4.5
-     - 0.89
-     - 0.97
-     - 26.8
+     - 1.58
+     - 1.78
+     - 47.4
      - 88
    * - startup
      - 3
      - 50.3 (2 runs)
      - 50
-     - 8.10
-     - 9.71
-     - 24.3
+     - 14.52
+     - 17.55
+     - 43.6
      - 75
    * - startup_ramp
      - 3
      - 39.5 (2 runs)
      - 38
-     - 5.48
-     - 6.19
-     - 16.4
+     - 9.06
+     - 9.94
+     - 27.2
      - 48
+   * - model
+     - 3
+     - whole circuit 2 runs (12.3), ramp and flip-flop block decks
+     - 
+     - 6.30
+     - 6.85
+     - 18.9
+     - 
    * - disable
      - 3
      - 16.1 (2 runs)
      - 16
-     - 2.09
-     - 2.64
-     - 6.3
+     - 3.70
+     - 4.68
+     - 11.1
      - 18
    * - stall
      - 3
      - 16 (2 runs)
      - 16
-     - 1.64
-     - 1.86
-     - 4.9
+     - 3.06
+     - 3.41
+     - 9.2
      - 18
    * - osc
      - 3
      - 14.5
      - 14.5
-     - 1.81
-     - 2.06
-     - 5.4
+     - 2.82
+     - 3.28
+     - 8.5
      - 21
-   * - bias and the fault ``compensation``
-     - 6
-     - 18.9, plus eight 5 us pseudo-transients and two ``.ac`` pairs
-     - 
-     - 1.38
-     - 1.46
-     - 8.3
-     - 30
    * - bias_ramp
      - 3
      - 110
      - 
-     - 2.08
-     - 2.09
-     - 6.2
+     - 3.04
+     - 3.11
+     - 9.1
      - 
-   * - tff
+   * - bias
      - 3
-     - 15.7
+     - 18.9, plus eight 5 us pseudo-transients and two ``.ac`` pairs
      - 
-     - 0.74
-     - 0.78
-     - 2.2
-     - 25 with bias_ramp and comp
+     - 2.15
+     - 2.18
+     - 6.4
+     - 30
    * - jitter
      - 3
      - three 5 us pseudo-transients, DC sweeps and four ``.noise``
      - 
-     - 0.72
-     - 0.74
-     - 2.2
+     - 1.30
+     - 1.38
+     - 3.9
      - 5
+   * - tff
+     - 3
+     - 15.7
+     - 
+     - 1.01
+     - 1.04
+     - 3.0
+     - 25 with bias_ramp and comp
+
+The ngspice runs add up to about 316 CPU minutes, with ``ctrl_tb`` and ``ctrl_flow`` (Icarus, Yosys
+and OpenROAD, about 1.5 minutes between them), the three faults (``compensation``, ``ctrl_sync``,
+``mirror_unit``) and the two drawn blocks' configurations (under a minute each) beside them.
+``modechg`` now runs 67 us rather than 59 us, for READY's count in voice-detect mode at
+slow_cold, and carries vc_ctrl through d_cosim, whose bridges cost about 40 % more time points
+(``doc/failures.rst``). It is the longest run, at 28.7 CPU minutes at fast_hot here. The
+``model`` bench runs its whole-circuit deck beside its block decks, so it takes two cores for
+about 3 minutes a corner.
+
+The earlier runs are kept below for comparison. On commit bd2104d, before the model and the
+logic, ``.ci/run`` took 25.6 minutes of wall time and 163.5 CPU minutes with the machine to
+itself, 159 of them in ngspice.
 
 A second whole run, on commit 980ce4f, whose changes against bd2104d are in documents, in
 ``signoff/pending`` and in a comment of the configuration, gave the same figures to the last
