@@ -299,6 +299,7 @@ views from ``cells/``.
   other bench uses it, because the bridges cost a run about 40 % more CPU time
   (``doc/failures.rst``).
 
-vc_ctrl's own supply current is therefore in no sign-off bench. Simulated as kit cells outside
-the sign-off, the synthesised netlist draws about 1 uA at 3.072 MHz, which takes the IP over the
-specification's 25 uA (``ctrl_current`` in ``signoff/pending``, and the datasheet).
+vc_ctrl's own supply current is therefore in no sign-off bench. The synthesised netlist of commit
+7c6859f's RTL, simulated as kit cells at tt in a bench outside the sign-off, drew 1.02 uA while
+counting and 0.71 uA after READY at 3.072 MHz, which takes the IP over the specification's 25 uA
+(``ctrl_current`` in ``signoff/pending``, and the datasheet).

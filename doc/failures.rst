@@ -335,8 +335,9 @@ Model and control logic
   about 4 mV below its trip point there, and OUT never fell before the sweep. Fix: the sweep
   starts 65 mV below VREFC (commit f614dd9).
 - **vc_ctrl in every whole-circuit bench cost 40 % more CPU time.** The d_cosim bridges add time
-  points at every CLK edge: a 5 us ``osc`` run at tt took 16,330 time points and 312 s of CPU with
-  the logic, against 10,873 and 220 s without it, run side by side. Bridge delays of 1 ps in
+  points at every CLK edge: the ``osc`` deck of commit a68a4e0 at tt, cut to 5 us and run
+  directly in ngspice with vc_comp and vc_timing extracted, took 16,330 time points and 312 s of
+  CPU with the logic, against 10,873 and 220 s without it, run side by side. Bridge delays of 1 ps in
   place of 10 and 100 ps left the count of time points unchanged. Fix: only ``modechg`` runs the
   logic, as the plan has it, and the other benches take a pin view with the same input buffers and READY low.
 - **``modechg`` was too short for READY's count in voice-detect mode.** 20 cycles after the last
@@ -349,9 +350,11 @@ Model and control logic
   on the curves. That point is not a sign-off corner, so ``osc`` keeps 1 ns, and the point stays
   a gap in ``doc/freq_temp.png``.
 - **vc_ctrl would take the IP over its supply-current limits.** Its synthesised netlist has 14
-  flip-flops on CLK, and as kit cells at tt it drew 1.02 uA while counting and 0.71 uA after
-  READY at 3.072 MHz (0.26 and 0.18 uA at 768 kHz), against the 0.38 uA and 0.24 uA that 25 uA and
-  9 uA leave above ``osc``'s 24.62 and 8.77 uA. About 70 nA a flip-flop comes from its clock pin
+  flip-flops on CLK. Its synthesised netlist of commit 7c6859f's RTL, simulated as kit cells at tt
+  in a bench outside the sign-off, drew 1.02 uA while counting and 0.71 uA after READY at
+  3.072 MHz (0.26 and 0.18 uA at 768 kHz), against the 0.39 uA and 0.23 uA that 25 uA and 9 uA
+  leave above ``osc``'s 24.61 and 8.77 uA (the clean-clone run of ``.ci/run`` on commit a4abb12,
+  extracted core). About 70 nA a flip-flop comes from its clock pin
   alone. The plan's current budget has no line for the logic, and ``osc`` runs it as a pin view.
   Fix: not landed. The way out is to stop the clock of every register but the MODEI synchroniser
   once it has nothing to do. ``ctrl_current`` stays in ``signoff/pending`` until a bench of

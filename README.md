@@ -105,8 +105,9 @@ supply currents were 19.17 and 6.85 uA at slow_cold and 33.19 and 12.29 uA at fa
 tt only), and the standby current with EN low 11.5, 0.9 and 418 nA.
 
 The supply-current rows leave out vc_ctrl's own current, because `osc` runs vc_ctrl as a pin view.
-Its synthesised netlist as kit cells drew about 1 uA more at 3.072 MHz in a run outside the
-sign-off, which would take the IP over 25 uA. That stands in `signoff/pending` as `ctrl_current`.
+Its synthesised netlist of commit 7c6859f's RTL, as kit cells at tt in a run outside the
+sign-off, drew 1.02 uA while counting and 0.71 uA after READY at 3.072 MHz, which would take the
+IP over 25 uA. That stands in `signoff/pending` as `ctrl_current`.
 The 30 mismatch samples gave 0.769 % here against 0.795 % before vc_ctrl's input buffers joined
 the benches, whose devices take draws of their own. The 300-sample run, on the cells before those
 buffers, gave 0.808 % (0.748 to 0.879 % at 95 % confidence, `doc/long_runs.rst`). The design aims
