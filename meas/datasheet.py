@@ -6,6 +6,9 @@ from pathlib import Path
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 CONFIGS = ["signoff/vitalclock.limits.toml", "signoff/vitalclock.toml"]
 
+# osc takes vc_ctrl as its pin view, so these rows leave out the logic's own current
+WITHOUT_LOGIC = {"idd_hi_typ": "ctrl_current", "idd_lo_typ": "ctrl_current"}
+
 
 def rows_of(configs):
     rows = []
@@ -117,6 +120,8 @@ def markdown(rows, values, run):
                 value = next((v for w, v in found.items() if w not in CORNERS), None)
             cells.append(number(value * scale) if value is not None else "")
         status = "met" if all(met(row, v) for v in found.values()) else "missed"
+        if status == "met" and row["name"] in WITHOUT_LOGIC:
+            status = f"met without vc_ctrl's logic, missed with it ({WITHOUT_LOGIC[row['name']]})"
         if row.get("stretch"):
             status += " (stretch)"
         bounds = {k: v * scale for k, v in row.items() if k in ("min", "max")}

@@ -74,8 +74,8 @@ by `python3 -m meas.datasheet rst` from the same values.
 | Worst period from 20 us after EN against the final frequency, voice-detect mode (%) | at most 2 | 0.0016 | 0.0033 | 0.00045 | met |
 | Worst period from 20 us after a mode change against the new mode's final frequency, both directions (%) | at most 2 | 0.00098 | 0.0015 | 0.00014 | met |
 | Shortest CLK high or low time across mode changes, as a share of the high-mode period (%) | at least 40 | 50.28 | 50.69 | 50.04 | met |
-| Supply current, performance mode, typical (uA) | at most 25 | 24.61 |  |  | met |
-| Supply current, voice-detect mode, typical (uA) | at most 9 | 8.767 |  |  | met |
+| Supply current, performance mode, typical (uA) | at most 25 | 24.61 |  |  | met without vc_ctrl's logic, missed with it (ctrl_current) |
+| Supply current, voice-detect mode, typical (uA) | at most 9 | 8.767 |  |  | met without vc_ctrl's logic, missed with it (ctrl_current) |
 | Supply current, voice-detect mode, typical (stretch) (uA) | at most 5 | 8.767 |  |  | missed (stretch) |
 | Phase margin of the current generator's OTA loop (deg) | at least 45 | 64.47 | 64.98 | 64.77 | met |
 | Current generator at 90 % of its final current, worst of an EN step and a supply ramp (us) | at most 3 | 0.892 | 1.282 | 0.6883 | met |
@@ -98,11 +98,15 @@ by `python3 -m meas.datasheet rst` from the same values.
 | The watchdog asserts hold after OUT stays high, then releases (1 = yes) | at least 1 | 1 | 1 | 1 | met |
 | vc_ctrl in the whole circuit: READY rises just after the 20th rising CLK edge after MODEI falls, and falls just after the 3rd after MODEI rises (1 = yes) | at least 1 | 1 | 1 | 1 | met |
 
+The performance-mode drift is read 3 to 4.7 us after EN, while the start-up trim still runs, and
+reads low. Read from 5 us after EN, the clean-clone run of the earlier commit e3447e5 (extracted
+core) gave 2.02 % at tt, 1.94 % at slow_cold and 2.38 % at fast_hot.
+
 The drawn blocks' own rows, from their extracted layout, held in the same run: the comparator
 delay in performance mode was 7.26, 11.01 and 2.54 ns (tt, slow_cold, fast_hot; limit 0 to 15 ns)
 and the ramp current over the reference current 2.651, 2.650 and 2.649 (limit 2.6 to 2.733). The
 supply currents were 19.17 and 6.85 uA at slow_cold and 33.19 and 12.29 uA at fast_hot (held at
-tt only), and the standby current with EN low 11.5, 0.9 and 418 nA.
+tt only), and the standby current with EN low 11.5, 0.9 and 418 nA without vc_ctrl's logic.
 
 The supply-current rows leave out vc_ctrl's own current, because `osc` runs vc_ctrl as a pin view.
 Its synthesised netlist of commit 7c6859f's RTL, as kit cells at tt in a run outside the
@@ -111,10 +115,10 @@ IP over 25 uA. That stands in `signoff/pending` as `ctrl_current`.
 The 30 mismatch samples gave 0.769 % here against 0.795 % before vc_ctrl's input buffers joined
 the benches, whose devices take draws of their own. The 300-sample run, on the cells before those
 buffers, gave 0.808 % (0.748 to 0.879 % at 95 % confidence, `doc/long_runs.rst`). The design aims
-of the plan are missed in three places, each with its row met: the frequency sigma (aim 0.75 %),
-the performance-mode drift at fast_hot (aim 2 %) and the supply currents at tt (aims 23 uA and
-8.7 uA). The jitter estimate is dominated by the charging current's noise, most of it from the
-current generator (`doc/bench_options.rst`).
+of the plan are missed in three places: the frequency sigma (aim 0.75 %) and the
+performance-mode drift at fast_hot (aim 2 %), each with its row met, and the supply currents at tt
+(aims 23 uA and 8.7 uA). The jitter estimate is dominated by the charging current's noise, most
+of it from the current generator (`doc/bench_options.rst`).
 
 That run ended in SIGNOFF PASS for the whole circuit and for both drawn blocks, in 58.7 minutes of
 wall time and 328 CPU minutes on a machine that other simulations shared on two to three cores
@@ -122,8 +126,9 @@ wall time and 328 CPU minutes on a machine that other simulations shared on two 
 `compensation` by `bias_pm` (no unity-gain crossing at tt and fast_hot), `mirror_unit` by
 `freq_hi_typ` (2.672 MHz) and `ctrl_sync` by `ctrl_bench` (201 failures). The layout fault
 `layout_gates` was caught by vc_comp's LVS. SIGNOFF PASS covers the sign-off's own items only.
-`signoff/pending` still lists vc_ctrl's supply current and the CI time, which are the project's
-own items and gate nothing in the sign-off.
+`signoff/pending` still lists `ctrl_current` and the CI time. `ctrl_current` stands for the
+specification's supply-current rows, which the IP misses with vc_ctrl's logic, and is not an item
+of the project's own.
 
 `doc/osc_tt.png` shows CLK, both ramps and VREFC over three periods in each mode from the tt osc
 run of commit bd2104d (`python3 -m meas.plot`, also run by `make sim`). The datasheet's curves
