@@ -136,6 +136,14 @@ slow_cold, and carries vc_ctrl through d_cosim, whose bridges cost about 40 % mo
 ``model`` bench runs its whole-circuit deck beside its block decks, so it takes two cores for
 about 3 minutes a corner.
 
+A later whole run, on commit 9b1492f, whose changes against a4abb12 are in documents and in the
+status text of the README's table generator, ran in a fresh clone with an empty HOME, CI=true and
+a copy of shared/ beside it, on 8 cores of another machine (Intel Xeon at 2.00 GHz) with nothing
+else running. It ended in SIGNOFF PASS for all three configurations, with 36 of 36 items of the
+whole circuit and every fault caught, in 68.5 minutes of wall time and 27,463 s of user CPU
+(458 minutes) plus 128 s of system time. Its time per bench was not recorded, so the table above
+stays that of a4abb12.
+
 The earlier runs are kept below for comparison. On commit bd2104d, before the model and the
 logic, ``.ci/run`` took 25.6 minutes of wall time and 163.5 CPU minutes with the machine to
 itself, 159 of them in ngspice.
