@@ -255,6 +255,13 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   always spans the contact with its enclosure.
 - **Minimum-area misses (M2.d, M3.d)** on a column with a single junction and on a track whose
   only terminal sat on its column. Fix: both get a minimum length.
+- **Half of each dummy tie's TopVia1 lay outside TopMetal1 (TV1.d)** in vc_timing, at the four
+  ends of the capacitor rows. The TopMetal1 strap started at the via's centre. The kit's deck
+  checks the enclosure only on via edges that lie inside TopMetal1, so it reported nothing, and
+  neither did ``signoff``. Fix: the strap runs 0.63 um past the via's centre, so TopMetal1
+  encloses the whole via by 0.42 um. The kit's maximal deck (density aside) and a hand-run check
+  that each cut lies wholly inside both its metals find nothing in either block, and the
+  extracted netlist's capacitances move by under 0.001 %.
 - **RAMPA carried 68 fF of wiring, 24 fF of it to RAMPB,** in the first vc_timing extraction.
   The two ramp tracks were neighbours along the 95 um mirror row, and their columns were
   adjacent. Fix: the ramp tracks sit at opposite ends of each channel with two empty tracks

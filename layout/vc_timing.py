@@ -108,10 +108,11 @@ for y_row, pattern, a_direction in rows:
             target = y_mid_bus
         block.box("TopMetal1", x - BUS / 2, centre, x + BUS / 2, target)
 
-    # dummies, top plates tied to the bottom plate outside the MIM
-    for x_dummy, x_tie in ((x_dummy_left, x_tie_left), (x_dummy_right, x_tie_right)):
+    # dummies, top plates tied to the bottom plate outside the MIM; the TopMetal1 reaches TIE
+    # past the via's centre on the outer side, so it encloses the whole via by 0.42 (TV1.d)
+    for x_dummy, x_tie, outward in ((x_dummy_left, x_tie_left, -1), (x_dummy_right, x_tie_right, +1)):
         block.pcell("cmim", {"w": f"{DUMMY}u", "l": f"{UNIT}u"}, x_dummy, y_row)
-        block.box("TopMetal1", x_tie, centre - 0.82, x_dummy + DUMMY / 2, centre + 0.82)
+        block.box("TopMetal1", x_tie + outward * TIE, centre - 0.82, x_dummy + DUMMY / 2, centre + 0.82)
         block.square("TopVia1", x_tie, centre, 0.42)
 
     # bottom plates
