@@ -144,6 +144,89 @@ whole circuit and every fault caught, in 68.5 minutes of wall time and 27,463 s 
 (458 minutes) plus 128 s of system time. Its time per bench was not recorded, so the table above
 stays that of a4abb12.
 
+The fastest whole run so far with the model, the logic and every fault is that of commit 189a4a7,
+whose change against 9b1492f moves a TopMetal1 strap of vc_timing's dummy capacitors, on VSS. It
+ran in a fresh clone with an empty HOME, CI=true and a copy of shared/ beside it, on 8 cores
+(AMD EPYC) with nothing else running, and ended in SIGNOFF PASS for all three configurations,
+with 36 of 36 items of the whole circuit and every fault caught, in 39.4 minutes of wall time and
+15,333 s of user CPU (256 minutes) plus 79 s of system time. Its time per run was read from the
+times of each run's files in ``build/signoff/vitalclock/spec`` (command line written, log last
+written); CPU per run was not sampled. Each ngspice run is one thread and the machine held at most
+8 of them at once, so each wall time is close to, and no less than, that run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall a run, mean (min)
+     - Wall a run, longest (min)
+     - Wall, all runs (min)
+   * - modechg
+     - 3
+     - 20.40
+     - 22.89
+     - 61.2
+   * - drift
+     - 3
+     - 12.87
+     - 14.43
+     - 38.6
+   * - osc_mc
+     - 30
+     - 1.18
+     - 1.33
+     - 35.5
+   * - startup
+     - 3
+     - 11.28
+     - 14.21
+     - 33.9
+   * - startup_ramp
+     - 3
+     - 7.68
+     - 8.64
+     - 23.0
+   * - disable
+     - 3
+     - 2.93
+     - 3.62
+     - 8.8
+   * - bias_ramp
+     - 3
+     - 2.57
+     - 2.66
+     - 7.7
+   * - osc
+     - 3
+     - 2.56
+     - 2.90
+     - 7.7
+   * - stall
+     - 3
+     - 2.30
+     - 2.51
+     - 6.9
+   * - bias
+     - 3
+     - 1.56
+     - 1.61
+     - 4.7
+   * - jitter
+     - 3
+     - 1.07
+     - 1.17
+     - 3.2
+   * - tff
+     - 3
+     - 0.97
+     - 1.05
+     - 2.9
+
+These ngspice runs add up to 234 minutes of wall time. The ``model`` bench took 3.2 to 3.6 minutes
+a corner on two cores, the three faults 231 s between them, and each drawn block's configuration
+under a minute.
+
 The earlier runs are kept below for comparison. On commit bd2104d, before the model and the
 logic, ``.ci/run`` took 25.6 minutes of wall time and 163.5 CPU minutes with the machine to
 itself, 159 of them in ngspice.
