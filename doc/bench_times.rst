@@ -145,14 +145,15 @@ whole circuit and every fault caught, in 68.5 minutes of wall time and 27,463 s 
 stays that of a4abb12.
 
 The fastest whole run so far with the model, the logic and every fault is that of commit 189a4a7,
-whose change against 9b1492f moves a TopMetal1 strap of vc_timing's dummy capacitors, on VSS. It
-ran in a fresh clone with an empty HOME, CI=true and a copy of shared/ beside it, on 8 cores
-(AMD EPYC) with nothing else running, and ended in SIGNOFF PASS for all three configurations,
-with 36 of 36 items of the whole circuit and every fault caught, in 39.4 minutes of wall time and
-15,333 s of user CPU (256 minutes) plus 79 s of system time. Its time per run was read from the
-times of each run's files in ``build/signoff/vitalclock/spec`` (command line written, log last
-written); CPU per run was not sampled. Each ngspice run is one thread and the machine held at most
-8 of them at once, so each wall time is close to, and no less than, that run's CPU time.
+whose changes against 9b1492f are in documents and a longer TopMetal1 strap, on VSS, at the ends of
+vc_timing's capacitor rows. It ran in a fresh clone with an empty HOME, CI=true and a copy of
+shared/ beside it, on 8 cores (AMD EPYC) with nothing else running, and ended in SIGNOFF PASS for
+all three configurations, with 36 of 36 items of the whole circuit and every fault caught, in 39.4
+minutes of wall time and 15,333 s of user CPU (256 minutes) plus 79 s of system time. Its time per
+run was read from the times of each run's files in ``build/signoff/vitalclock/spec`` (command line
+written, log last written); CPU per run was not sampled. Each ngspice run is one thread, so its wall
+time is no less than its CPU time, and the load average read twice during the run was at most 8.1 on
+8 cores, so the two should be close.
 
 .. list-table::
    :header-rows: 1

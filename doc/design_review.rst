@@ -158,7 +158,9 @@ is run with ``signoff sim`` while designing.
      - minor
      - Each drawn block gets its own configuration of kind analog.
      - ``signoff/vc_comp.toml`` and ``signoff/vc_timing.toml`` (DRC, LVS, extraction, one row
-       each), and the fault ``layout_gates``, which LVS catches.
+       each), and the fault ``layout_gates``, which LVS catches. That DRC reports no TopVia1 that lies
+       partly outside TopMetal1 (TV1.d in vc_timing, ``doc/failures.rst``), and no check in CI
+       covers that case.
    * - S1
      - slow_cold, EN high, VDD ramps over 1 ms. BIASOK ends hold near 0.55 V while the comparator
        is starved. OUT rises, Q goes to 1, the new ramp passes VREFC before OUT has returned, and

@@ -261,7 +261,9 @@ only) unless the schematic is named. The delay and ramp figures come from the bl
   neither did ``signoff``. Fix: the strap runs 0.63 um past the via's centre, so TopMetal1
   encloses the whole via by 0.42 um. The kit's maximal deck (density aside) and a hand-run check
   that each cut lies wholly inside both its metals find nothing in either block, and the
-  extracted netlist's capacitances move by under 0.001 %.
+  extracted netlist's capacitances move by under 0.001 % (``signoff run signoff/vc_timing.toml
+  --only drawn`` on commit 189a4a7 against its parent). No check in CI finds a TopVia1 partly
+  outside TopMetal1.
 - **RAMPA carried 68 fF of wiring, 24 fF of it to RAMPB,** in the first vc_timing extraction.
   The two ramp tracks were neighbours along the 95 um mirror row, and their columns were
   adjacent. Fix: the ramp tracks sit at opposite ends of each channel with two empty tracks
